@@ -1,0 +1,54 @@
+"""Coefficients of the second integrator from the int2_coef bench's wrdata file.
+
+Reads $SIGNOFF_DIR/coef.txt (wrdata coef.txt v(clk) v(v2p) v(v2n)); v2 at each fall of CLK;
+20 cycles, two windows of 10 (cycles 0-1 of each reset). In each window, cycles 2-9 run
+with Y = 1 in even cycles. int2 integrates in P1, so the step from the end of cycle j to
+the end of cycle j+1 carries the DAC of Y[j]: the first step of a window (from cycle 2)
+has Y = 1, the DAC subtracting VREF.
+Prints a2 (window A: slope per cycle / 0.1 V), b2 (window B: the same), c2 (the DAC's
+coefficient, from the alternating steps of both windows; meas.pair_gain).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import numpy as np  # noqa: E402
+
+from meas import (MeasError, read_wrdata, edge_times, sample_at, slope_per_cycle,  # noqa: E402
+                  pair_gain)
+
+VREF = 1.2
+DRIVE = 0.1
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        dvdd = float(os.environ["SIGNOFF_DVDD"])
+    except (KeyError, ValueError):
+        print("coef_post: SIGNOFF_DVDD is not set", file=sys.stderr)
+        return 1
+    try:
+        w = read_wrdata(os.path.join(folder, "coef.txt"), ["clk", "v2p", "v2n"])
+        falls = edge_times(w["t"], w["clk"], dvdd / 2, rising=False)
+        if falls.size < 20:
+            raise MeasError(f"{falls.size} cycles, the bench needs 20")
+        v2 = sample_at(w["t"], w["v2p"], falls[:20]) - sample_at(w["t"], w["v2n"], falls[:20])
+        win_a, win_b = v2[2:10], v2[12:20]
+        a2 = slope_per_cycle(win_a[::2]) / DRIVE
+        b2 = slope_per_cycle(win_b[::2]) / DRIVE
+        # the first step of each window carries Y[2] = 1: the DAC subtracts VREF
+        c2 = np.mean([pair_gain(win_a, +1, VREF), pair_gain(win_b, +1, VREF)])
+    except MeasError as exc:
+        print(f"coef_post: {exc}", file=sys.stderr)
+        return 1
+    print(f"a2 = {a2:.4f}")
+    print(f"b2 = {b2:.4f}")
+    print(f"c2 = {c2:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

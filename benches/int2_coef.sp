@@ -1,0 +1,58 @@
+int2_coef: the second integrator's coefficients and their signs, from a transient (design review R2)
+* int2 with its real clock generator (through an up-shifter), bias, reference levels and
+* comparator drivers. The comparator's inputs get a bench square wave so that Y alternates
+* 1, 0, 1, ... and the DAC cancels over each pair of cycles. Two windows of 10 cycles, each
+* starting with 2 cycles of reset:
+*   window A (cycles 0-9):   v1 = +0.1 V differential (V1P/V1N 1.25/1.15 V), u = 0
+*   window B (cycles 10-19): v1 = 0, u = +0.1 V differential (UP/UN 0.65/0.55 V)
+* Per window, v2 is sampled at each fall of CLK (int2 holds in P2); the slope over pairs
+* of cycles gives a2 (window A) and b2 (window B) with their signs, and the alternating
+* steps give c2, the DAC's coefficient (Y = 1 subtracts: c2 > 0).
+* Right: a2 = +0.2, b2 = +0.1, c2 = +0.1. Cff's input left uncrossed gives b2 = -0.1.
+* Figures (benches/coef_post.py): a2, b2, c2.
+.include ip/int2.sp
+.param tck=976.5625n
+
+VAVDD avdd 0 PWL(0 0 1u {vdd})
+VDVDD dvdd 0 {dvdd}
+VREFS vrefs 0 1.2
+RREF vrefs vref 10
+CREF vref 0 100n
+VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
+RCLK clks clk 100
+XLSCK clk ck ckb avdd 0 dvdd 0 lsup
+XCLK ck p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clkgen
+XBIAS vref ib1 ib2 rdya avdd 0 bias
+XREF vref vcm th tl 0 refgen
+* reset in cycles 0-1 and 10-11 (AVDD level, 1 ns edges)
+VRST rst 0 PULSE(0 {vdd} 0 1n 1n {2*tck-1n} {10*tck})
+VRSTB rstb 0 PULSE({vdd} 0 0 1n 1n {2*tck-1n} {10*tck})
+* v1 source (window A) and u source (window B), changing at the window edge, 1 kohm
+VV1P v1ps 0 PWL(0 1.25 {10*tck} 1.25 {10*tck+1n} 1.2)
+VV1N v1ns 0 PWL(0 1.15 {10*tck} 1.15 {10*tck+1n} 1.2)
+RV1P v1ps v1p 1k
+RV1N v1ns v1n 1k
+VUP ups 0 PWL(0 0.6 {10*tck} 0.6 {10*tck+1n} 0.65)
+VUN uns 0 PWL(0 0.6 {10*tck} 0.6 {10*tck+1n} 0.55)
+RUP ups up 100
+RUN uns un 100
+* comparator inputs: Y = 1 in even cycles
+VCI cis 0 PULSE(1.25 1.15 {tck} 1n 1n {tck-1n} {2*tck})
+RCI cis cinp 10k
+VCN cinn 0 1.2
+XCMP cinp cinn p2 p2d y yb a ab b bb avdd 0 comp
+XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
++ ib2 v2p v2n avdd 0 int2
+* its load: the comparator input
+XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
+
+.options method=gear reltol=1e-4
+.tran 20n {20*tck+0.2*tck}
+.save v(clk) v(v2p) v(v2n)
+.control
+set num_threads=1
+run
+wrdata coef.txt v(clk) v(v2p) v(v2n)
+quit
+.endc
+.end

@@ -1,0 +1,12 @@
+mod_fs: whole modulator on transistors converting -0.96 V differential DC (80% of full scale)
+* Every block is its transistor subcircuit (cells lsup lsdn clkgen bias refgen ota1 ota2 cmfb
+* trimdac comp from the configuration; the levels above them are included here).
+* The circuit, sources and figures are in benches/mod_body.inc (shared with mod_dc).
+* N = 128 here (280 cycles): an ideal loop's sinc2 of 64 errs by up to 1.41 mV at -0.96 V,
+* of 128 by up to 0.23 mV (numpy, this loop's equations); this run is made at tt only.
+.include ip/int1.sp
+.include ip/int2.sp
+.include ip/modulator.sp
+.param vin=-0.96 ncyc=280
+.include benches/mod_body.inc
+.end

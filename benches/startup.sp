@@ -1,0 +1,51 @@
+startup: self-biased start-up of the whole modulator from an AVDD ramp
+* AVDD ramps from 0 to {vdd} in 10 us with DVDD, VREF and CLK already present, as at
+* power-up; CAL and RSTI are held high, as the calibration logic holds them until RDY.
+* Figures (benches/startup_post.py), all from the instant AVDD reaches 90% of {vdd}:
+*   t_rdy_us    RDY (DVDD level) rises
+*   t_bias_us   the OTA1 bias line (IB1 pin) stays within 5 mV of its final value
+*   t_int1_us, t_int2_us   each integrator's output common mode stays within 10 mV of final
+*   t_ready_us  the latest of the four (the start-up row)
+* Final values are those at the end of the 70 us run.
+.include ip/int1.sp
+.include ip/int2.sp
+.include ip/modulator.sp
+.param tck=976.5625n
+
+VAVDD avdd 0 PWL(0 0 10u {vdd})
+VDVDD dvdd 0 {dvdd}
+VREFS vrefs 0 1.2
+RREF vrefs vref 10
+CREF vref 0 100n
+VINP inps 0 0.6
+VINN inns 0 0.6
+RINP inps inp 100
+RINN inns inn 100
+VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
+RCLK clks clk 100
+VRST rsts 0 {dvdd}
+RRST rsts rsti 1k
+VCAL cals 0 {dvdd}
+RCAL cals cal 1k
+VT5 t5s 0 {dvdd}
+RT5 t5s trim5 1k
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+VT4 trim4 0 0
+CBS bs 0 5f
+CRDY rdy 0 5f
+
+XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
+
+.options method=gear reltol=1e-4
+.tran 20n 70u
+.save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.control
+set num_threads=1
+run
+wrdata startup.txt v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+quit
+.endc
+.end

@@ -1,0 +1,18 @@
+"""Measurement code of anchorzero-modulator: waveform reading, bitstream and trim figures.
+
+Every function raises MeasError on an input that it cannot measure (missing, empty,
+garbled or out of range); a figure is never made up from a bad input.
+"""
+
+from .errors import MeasError
+from .wave import read_wrdata, sample_at, edge_times
+from .bitstream import bits_from_levels, bit_density, sinc2_estimate, sinc2_weights
+from .spectrum import sndr_db
+from .offset import offset_from_bits, trim_steps, slope_per_cycle, pair_gain
+from .settle import settle_time
+
+__all__ = [
+    "MeasError", "read_wrdata", "sample_at", "edge_times", "bits_from_levels",
+    "bit_density", "sinc2_estimate", "sinc2_weights", "sndr_db", "offset_from_bits",
+    "trim_steps", "slope_per_cycle", "pair_gain", "settle_time",
+]

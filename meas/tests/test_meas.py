@@ -1,0 +1,218 @@
+"""Short tests of the measurement code: known answers, both orders, bad inputs."""
+
+import numpy as np
+import pytest
+
+from meas import (MeasError, read_wrdata, sample_at, edge_times, bits_from_levels,
+                  bit_density, sinc2_estimate, sinc2_weights, sndr_db, offset_from_bits,
+                  trim_steps, slope_per_cycle, pair_gain)
+
+VREF = 1.2
+
+
+def first_order_bits(x, n):
+    """A first-order delta-sigma loop on DC input x (in units of VREF): known mean x."""
+    acc, out = 0.0, []
+    for _ in range(n):
+        y = 1.0 if acc >= 0 else -1.0
+        out.append(1 if y > 0 else 0)
+        acc += x - y
+    return np.array(out)
+
+
+# ---- waveforms ----
+
+def test_read_wrdata_pairs(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" 0 1 0 5\n 1e-9 2 1e-9 6\n 2e-9 3 2e-9 7\n")
+    w = read_wrdata(p, ["a", "b"])
+    assert list(w["t"]) == [0, 1e-9, 2e-9]
+    assert list(w["a"]) == [1, 2, 3] and list(w["b"]) == [5, 6, 7]
+
+
+@pytest.mark.parametrize("text", [
+    " 0 1 0 5\n 1e-9 2 1e-9\n",          # a short row
+    " 0 1 0 5\n 1e-9 x 1e-9 6\n",        # not a number
+    " 0 1 0 5\n 1e-9 nan 1e-9 6\n",      # not finite
+    " 0 1 0 5\n",                        # one row
+    " 1e-9 1 1e-9 5\n 0 2 0 6\n",        # time going back
+    " 0 1 0 5\n 1e-9 2 2e-9 6\n",        # scales differ
+])
+def test_read_wrdata_garbled_fails(tmp_path, text):
+    p = tmp_path / "w.txt"
+    p.write_text(text)
+    with pytest.raises(MeasError):
+        read_wrdata(p, ["a", "b"])
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(MeasError):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_edges_rising_and_falling_differ():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert edge_times(t, v, 1.0, rising=True) == pytest.approx([0.5])
+    assert edge_times(t, v, 1.0, rising=False) == pytest.approx([2.5])
+
+
+def test_sample_at_interpolates_and_refuses_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 4.0])
+    assert sample_at(t, v, [0.5, 1.5]) == pytest.approx([0.5, 2.5])
+    with pytest.raises(MeasError):
+        sample_at(t, v, [2.5])
+
+
+# ---- bits ----
+
+def test_bits_from_levels_and_middle_band():
+    assert list(bits_from_levels([0.0, 1.2, 0.1, 1.1], 1.2)) == [0, 1, 0, 1]
+    with pytest.raises(MeasError):
+        bits_from_levels([0.0, 0.6], 1.2)
+    with pytest.raises(MeasError):
+        bits_from_levels([], 1.2)
+
+
+def test_density_known_and_garbled():
+    assert bit_density([1, 1, 1, 0]) == 0.75
+    with pytest.raises(MeasError):
+        bit_density([1, 2, 0])
+    with pytest.raises(MeasError):
+        bit_density([])
+
+
+def test_sinc2_weights():
+    w = sinc2_weights(4)
+    assert list(w) == [1, 2, 3, 4, 3, 2, 1]
+    assert w.sum() == 16
+
+
+@pytest.mark.parametrize("x", [0.25, -0.8, 0.0125])
+def test_sinc2_estimate_known_dc(x):
+    # a first-order loop's sinc2 over 128 errs well under VREF/128**1.5 ~ 0.8 mV
+    bits = first_order_bits(x, 600)
+    est = sinc2_estimate(bits, 128, VREF)
+    assert est == pytest.approx(x * VREF, abs=1e-3)
+
+
+def test_sinc2_sign_and_scale():
+    assert sinc2_estimate(np.ones(255, int), 128, VREF) == pytest.approx(VREF)
+    assert sinc2_estimate(np.zeros(255, int), 128, VREF) == pytest.approx(-VREF)
+    with pytest.raises(MeasError):
+        sinc2_estimate(np.ones(254, int), 128, VREF)
+
+
+# ---- spectrum ----
+
+def two_tones(a_sig, f_sig, a_dist, f_dist, fs=1.024e6, n=8192):
+    t = np.arange(n) / fs
+    return np.sin(2 * np.pi * f_sig * t) * a_sig + np.sin(2 * np.pi * f_dist * t) * a_dist
+
+
+def test_sndr_known_answer():
+    fs, n = 1.024e6, 8192
+    f1 = 7 * fs / n        # coherent bins 7 and 13, both in a 2 kHz band (bin 16)
+    f2 = 13 * fs / n
+    x = two_tones(1.0, f1, 0.01, f2, fs, n)
+    assert sndr_db(x, fs, 2e3) == pytest.approx(40.0, abs=0.05)
+
+
+def test_sndr_picks_largest_in_both_orders():
+    fs, n = 1.024e6, 8192
+    fa, fb = 7 * fs / n, 13 * fs / n
+    assert sndr_db(two_tones(1.0, fa, 0.1, fb), fs, 2e3) == pytest.approx(20.0, abs=0.05)
+    assert sndr_db(two_tones(0.1, fa, 1.0, fb), fs, 2e3) == pytest.approx(20.0, abs=0.05)
+
+
+def test_sndr_refuses_wrong_signal_and_short_record():
+    fs, n = 1.024e6, 8192
+    x = two_tones(1.0, 7 * fs / n, 0.01, 13 * fs / n)
+    with pytest.raises(MeasError):
+        sndr_db(x, fs, 2e3, f_sig=13 * fs / n)
+    with pytest.raises(MeasError):
+        sndr_db(x[:32], fs, 2e3)
+
+
+# ---- offset and trim ----
+
+def test_offset_from_bits_sign():
+    assert offset_from_bits([1, 1, 1, 0], VREF) == pytest.approx(0.6)
+    assert offset_from_bits([0, 0, 0, 1], VREF) == pytest.approx(-0.6)
+
+
+def test_slope_per_cycle():
+    v = 0.01 + 0.004 * np.arange(5) * 2     # 4 mV per cycle, samples every 2 cycles
+    assert slope_per_cycle(v) == pytest.approx(0.004)
+    with pytest.raises(MeasError):
+        slope_per_cycle([0.0, 1.0])
+
+
+def test_pair_gain_known_and_swapped_sign():
+    a1, u, n = 0.5, 0.010, 8
+    v, s = [0.0], 1
+    for _ in range(n):
+        v.append(v[-1] + a1 * (u - s * VREF))
+        s = -s
+    assert pair_gain(v, 1, VREF) == pytest.approx(0.5)
+    with pytest.raises(MeasError):      # the DAC sign taken the wrong way round
+        pair_gain(v, -1, VREF)
+
+
+def test_trim_steps_known():
+    u = (np.arange(64) - 31.5) * 0.77e-3
+    steps, smin, smax, mono = trim_steps(u)
+    assert smin == pytest.approx(0.77e-3) and smax == pytest.approx(0.77e-3)
+    assert mono == 1 and steps.size == 63
+    # a DAC running the other way has the same positive steps
+    _, smin2, smax2, mono2 = trim_steps(u[::-1])
+    assert (smin2, smax2, mono2) == (pytest.approx(0.77e-3), pytest.approx(0.77e-3), 1)
+
+
+def test_trim_steps_worst_in_both_orders():
+    a = np.cumsum([0.0, 0.8e-3, 0.7e-3, 0.9e-3])
+    b = np.cumsum([0.0, 0.9e-3, 0.7e-3, 0.8e-3])
+    for u in (a, b):
+        _, smin, smax, mono = trim_steps(u)
+        assert smin == pytest.approx(0.7e-3) and smax == pytest.approx(0.9e-3) and mono == 1
+
+
+def test_trim_steps_non_monotonic_and_dead():
+    _, smin, _, mono = trim_steps([0.0, 1e-3, 0.5e-3, 2e-3])
+    assert mono == 0 and smin == pytest.approx(-0.5e-3)
+    with pytest.raises(MeasError):
+        trim_steps(np.zeros(64))          # the trim moves nothing (design review R1)
+
+
+# ---- settling ----
+
+def test_settle_time_exponential_known():
+    from meas import settle_time
+    tau = 20e-9
+    t = np.linspace(0, 600e-9, 60001)
+    v = 1.2 * (1 - np.exp(-t / tau))
+    # 0.1% of the 1.2 V step around the final value (v at 600 ns is 1.2 V within 1e-13)
+    ts = settle_time(t, v, 0.0, 600e-9, 1.2e-3)
+    assert ts == pytest.approx(tau * np.log(1000), rel=0.01)
+
+
+def test_settle_time_start_offset_and_sign():
+    from meas import settle_time
+    tau = 20e-9
+    t = np.linspace(0, 600e-9, 60001)
+    v = np.where(t < 100e-9, 0.0, -0.6 * (1 - np.exp(-(t - 100e-9) / tau)))
+    ts = settle_time(t, v, 100e-9, 600e-9, 0.6e-3)
+    assert ts == pytest.approx(tau * np.log(1000), rel=0.01)
+
+
+def test_settle_time_ringing_counts_to_its_last_exit_and_bad_window_fails():
+    from meas import settle_time
+    t = np.linspace(0, 1e-6, 100001)
+    v = np.exp(-t / 100e-9) * np.cos(2 * np.pi * t / 50e-9)   # envelope falls below 1e-3 at 690.8 ns
+    ts = settle_time(t, v, 0.0, 1e-6, 1e-3)
+    assert 640e-9 < ts < 691e-9
+    with pytest.raises(MeasError):
+        settle_time(t, v, 0.0, 2e-6, 1e-3)
+    with pytest.raises(MeasError):
+        settle_time(t, v, 0.0, 1e-6, 0.0)
