@@ -17,7 +17,7 @@ VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
 VREFS vrefs 0 1.2
 RREF vrefs vref 10
-CREF vref 0 100n
+
 * u = +FS: each pin through 100 ohm
 VUP ups 0 1.2
 RUP ups up 100
@@ -30,10 +30,11 @@ XLSCK clk ck ckb avdd 0 dvdd 0 lsup
 XCLK ck p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clkgen
 XBIAS vref ib1 ib2 rdya avdd 0 bias
 XREF vref vcm th tl 0 refgen
-* reset both integrators for 3 cycles (AVDD-level logic through 1 kohm, 1 ns edges)
-VRST rsts 0 PWL(0 {vdd} {3*tck} {vdd} {3*tck+1n} 0)
+* reset both integrators for 3 cycles, released a quarter cycle into cycle 3 (in P1, away
+* from CLK's edges; AVDD-level logic through 1 kohm, 1 ns edges)
+VRST rsts 0 PWL(0 {vdd} {3.25*tck} {vdd} {3.25*tck+1n} 0)
 RRST rsts rst 1k
-VRSTB rstbs 0 PWL(0 0 {3*tck} 0 {3*tck+1n} {vdd})
+VRSTB rstbs 0 PWL(0 0 {3.25*tck} 0 {3.25*tck+1n} {vdd})
 RRSTB rstbs rstb 1k
 * trim code 32
 VT5 t5 0 {vdd}

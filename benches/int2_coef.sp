@@ -17,23 +17,24 @@ VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
 VREFS vrefs 0 1.2
 RREF vrefs vref 10
-CREF vref 0 100n
+
 VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
 RCLK clks clk 100
 XLSCK clk ck ckb avdd 0 dvdd 0 lsup
 XCLK ck p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clkgen
 XBIAS vref ib1 ib2 rdya avdd 0 bias
 XREF vref vcm th tl 0 refgen
-* reset in cycles 0-1 and 10-11 (AVDD level, 1 ns edges)
-VRST rst 0 PULSE(0 {vdd} 0 1n 1n {2*tck-1n} {10*tck})
-VRSTB rstb 0 PULSE({vdd} 0 0 1n 1n {2*tck-1n} {10*tck})
-* v1 source (window A) and u source (window B), changing at the window edge, 1 kohm
-VV1P v1ps 0 PWL(0 1.25 {10*tck} 1.25 {10*tck+1n} 1.2)
-VV1N v1ns 0 PWL(0 1.15 {10*tck} 1.15 {10*tck+1n} 1.2)
+* reset from a quarter cycle before each window to the P2 of its cycle 1 (int2 holds in P2):
+* no source edge falls on a CLK edge (coincident breakpoints stop ngspice)
+VRST rst 0 PULSE(0 {vdd} {0.25*tck} 1n 1n {1.5*tck-1n} {10*tck})
+VRSTB rstb 0 PULSE({vdd} 0 {0.25*tck} 1n 1n {1.5*tck-1n} {10*tck})
+* v1 source (window A) and u source (window B), changing in reset, 1 kohm
+VV1P v1ps 0 PWL(0 1.25 {10.3*tck} 1.25 {10.3*tck+1n} 1.2)
+VV1N v1ns 0 PWL(0 1.15 {10.3*tck} 1.15 {10.3*tck+1n} 1.2)
 RV1P v1ps v1p 1k
 RV1N v1ns v1n 1k
-VUP ups 0 PWL(0 0.6 {10*tck} 0.6 {10*tck+1n} 0.65)
-VUN uns 0 PWL(0 0.6 {10*tck} 0.6 {10*tck+1n} 0.55)
+VUP ups 0 PWL(0 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.65)
+VUN uns 0 PWL(0 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.55)
 RUP ups up 100
 RUN uns un 100
 * comparator inputs: Y = 1 in even cycles
@@ -47,7 +48,7 @@ XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 
 .options method=gear reltol=1e-4
-.tran 20n {20*tck+0.2*tck}
+.tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control
 set num_threads=1

@@ -9,21 +9,21 @@
 * Trim code 32 (TRIM5 = 1): +0.39 mV of trim, within half an LSB of none.
 * Each deck also sets .param ncyc, the cycles to run: 8 of reset, about 10 for the loop to
 * settle from reset, then the 2N - 1 bits of a sinc2 of length N (the post script's --n).
-* Integration: gear at reltol 1e-4 (looser settings stop with 'timestep too small' on these
-* PSP devices, see docs/notes/sim-speed.md); the 20 ns print step leaves the internal step
-* free.
+* Integration: gear at reltol 1e-4 with the internal step held to 2 ns (looser settings or
+* longer steps stop with 'timestep too small', see docs/notes/sim-speed.md).
 * Figures: iavdd_ua (mean AVDD current from cycle 40 to the end, from this transient), and
 * from benches/mod_post.py: est_mv and err_mv (sinc2 of length N over the last 2N - 1 bits),
 * v1_mean_mv and v1_peak_side_mv (the feedforward's signature), density, cycles.
 .param tck=976.5625n
-.param trst={8*tck}
+.param trst={8.25*tck}
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
-* bench reference: 1.2 V through 10 ohm, decoupled as on a board
+* bench reference: 1.2 V through 10 ohm, the output of a reference buffer (no 100 nF board
+* capacitor: with it ngspice stops on "timestep too small", docs/notes/sim-speed.md)
 VREFS vrefs 0 PWL(0 0 1u 1.2)
 RREF vrefs vref 10
-CREF vref 0 100n
+
 * input: CM 0.6 V, +-vin/2, each through 100 ohm
 VINP inps 0 PWL(0 0 1u {0.6+vin/2})
 VINN inns 0 PWL(0 0 1u {0.6-vin/2})
@@ -50,7 +50,7 @@ CRDY rdy 0 5f
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
 .options method=gear reltol=1e-4
-.tran 20n {ncyc*tck}
+.tran 2n {ncyc*tck}
 .meas tran iavdd_a avg i(VAVDD) from={40*tck} to={ncyc*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'
 .save v(clk) v(bs) v(rdy) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(VAVDD)

@@ -4,7 +4,7 @@ mod_dc: whole modulator on transistors converting a +0.3 V differential DC input
 * The circuit, sources and figures are in benches/mod_body.inc (shared with mod_fs).
 * N = 64 here (150 cycles): this run is made at every corner, and at +0.3 V = VREF/4 an
 * ideal loop's sinc2 of 64 errs by 0 mV, and by at most 1.03 mV for inputs within 10 mV of it
-* (numpy, this loop's equations), leaving the circuit's own error in view against 3 mV.
+* (python3 model/ideal_loop.py), leaving the circuit's own error in view against 3 mV.
 .include ip/int1.sp
 .include ip/int2.sp
 .include ip/modulator.sp

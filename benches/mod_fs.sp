@@ -2,11 +2,12 @@ mod_fs: whole modulator on transistors converting -0.96 V differential DC (80% o
 * Every block is its transistor subcircuit (cells lsup lsdn clkgen bias refgen ota1 ota2 cmfb
 * trimdac comp from the configuration; the levels above them are included here).
 * The circuit, sources and figures are in benches/mod_body.inc (shared with mod_dc).
-* N = 128 here (280 cycles): an ideal loop's sinc2 of 64 errs by up to 1.41 mV at -0.96 V,
-* of 128 by up to 0.23 mV (numpy, this loop's equations); this run is made at tt only.
+* N = 64 here (150 cycles, as mod_dc): an ideal loop's sinc2 of 64 errs by up to 1.41 mV at
+* -0.96 V, of 128 by up to 0.23 mV (python3 model/ideal_loop.py); 64 keeps the run near
+* half an hour at about 11 s a cycle (docs/review.md, R6).
 .include ip/int1.sp
 .include ip/int2.sp
 .include ip/modulator.sp
-.param vin=-0.96 ncyc=280
+.param vin=-0.96 ncyc=150
 .include benches/mod_body.inc
 .end

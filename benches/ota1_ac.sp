@@ -29,7 +29,7 @@ ota1_ac: ota1 with its SC CMFB, open-loop differential gain into the integrating
 VDD AVDD 0 {vdd}
 IB IB 0 2.5u
 XOTA INP INN OUTP OUTN CMC VBCM IB AVDD 0 ota1
-XCMFB OUTP OUTN VCMO VBCM CMC PA PAB PB PBB AVDD 0 cmfb
+XCMFB OUTP OUTN VCMO VBCM CMC PA PAB PB PBB 0 AVDD 0 cmfb
 
 * VCMO = VREF = 1.2 V through a 100 ohm source
 VREF VREFS 0 1.2

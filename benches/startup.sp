@@ -16,7 +16,7 @@ VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 {dvdd}
 VREFS vrefs 0 1.2
 RREF vrefs vref 10
-CREF vref 0 100n
+
 VINP inps 0 0.6
 VINN inns 0 0.6
 RINP inps inp 100
@@ -40,7 +40,7 @@ CRDY rdy 0 5f
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
 .options method=gear reltol=1e-4
-.tran 20n 70u
+.tran 2n 70u
 .save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .control
 set num_threads=1

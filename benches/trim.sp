@@ -8,6 +8,8 @@ trim: trim DAC steps over all 64 codes, slope of v1 with the loop open (design r
 * whose charge came back each cycle (R1) would show here as zero slope at every code.
 * Cycles 0-1 reset int1 and int2; then each code gets one pair of cycles (codes 0..63 in
 * order, code c in cycles 2 + 2c and 3 + 2c, T0 toggling every pair), 130 cycles in all.
+* Code lines change a quarter cycle into a pair (in P1, before the P2D that uses them), so
+* that no source edge falls on a CLK edge (coincident breakpoints stop ngspice).
 * v1 is not reset between codes: it carries the sum of the earlier pairs' moves (at most
 * about 0.4 V differential, at code 31), well inside the outputs' swing. v1 is sampled at each
 * fall of CLK (end of P2).
@@ -17,23 +19,23 @@ trim: trim DAC steps over all 64 codes, slope of v1 with the loop open (design r
 * a1 and polarity (+1: a higher code adds a more positive input offset).
 .include ip/int1.sp
 .include ip/int2.sp
-.param tck=976.5625n tc={2*tck} tz={2*tck}
+.param tck=976.5625n tc={2*tck} tz={2.25*tck}
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
 VREFS vrefs 0 1.2
 RREF vrefs vref 10
-CREF vref 0 100n
+
 VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
 RCLK clks clk 100
 XLSCK clk ck ckb avdd 0 dvdd 0 lsup
 XCLK ck p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clkgen
 XBIAS vref ib1 ib2 rdya avdd 0 bias
 XREF vref vcm th tl 0 refgen
-* reset in cycles 0-1
-VRST rst 0 PWL(0 {vdd} {tz} {vdd} {tz+1n} 0)
-VRSTB rstb 0 PWL(0 0 {tz} 0 {tz+1n} {vdd})
-* code = floor((t - tz) / tc): bit k is a square wave of period 2^(k+1) tc from tz
+* reset in cycle 0 and the P1 of cycle 1 (released in P1, where int1 holds)
+VRST rst 0 PWL(0 {vdd} {1.25*tck} {vdd} {1.25*tck+1n} 0)
+VRSTB rstb 0 PWL(0 0 {1.25*tck} 0 {1.25*tck+1n} {vdd})
+* code = floor((t - tz) / tc): bit k is a square wave of period 2^(k+1) tc from tz = 2.25 tck
 VT0 t0 0 PULSE(0 {vdd} {tz+1*tc} 1n 1n {1*tc-1n} {2*tc})
 VT1 t1 0 PULSE(0 {vdd} {tz+2*tc} 1n 1n {2*tc-1n} {4*tc})
 VT2 t2 0 PULSE(0 {vdd} {tz+4*tc} 1n 1n {4*tc-1n} {8*tc})
@@ -59,7 +61,7 @@ XINT2 v1p v1n vcm vcm vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rst
 + ib2 v2p v2n avdd 0 int2
 
 .options method=gear reltol=1e-4
-.tran 20n {tz+64*tc+0.2*tck}
+.tran 2n {130.2*tck}
 .save v(clk) v(v1p) v(v1n)
 .control
 set num_threads=1

@@ -109,5 +109,5 @@ XSC UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
 + T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B SUMP SUMN OUTP OUTN AVDD AVSS int1_sc
 * OTA1 and its CMFB (refresh caps sample in P2, sit on the outputs in P1)
 XOTA SUMP SUMN OUTP OUTN CMC VBCM IB AVDD AVSS ota1
-XCMFB OUTP OUTN VREF VBCM CMC P2 P2B P1 P1B AVDD AVSS cmfb
+XCMFB OUTP OUTN VREF VBCM CMC P2 P2B P1 P1B RST AVDD AVSS cmfb
 .ends int1

@@ -114,5 +114,5 @@ XSC V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
 + SUM2P SUM2N OUTP OUTN AVDD AVSS int2_sc
 * OTA2 and its CMFB (refresh caps sample in P1, sit on the outputs in P2, where OTA2 holds)
 XOTA SUM2P SUM2N OUTP OUTN CMC VBCM IB AVDD AVSS ota2
-XCMFB OUTP OUTN VREF VBCM CMC P1 P1B P2 P2B AVDD AVSS cmfb
+XCMFB OUTP OUTN VREF VBCM CMC P1 P1B P2 P2B RST AVDD AVSS cmfb
 .ends int2

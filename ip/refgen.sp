@@ -13,43 +13,46 @@
 * MIM decoupling: 8 pF on VCM, 2 pF on each tap (corner of each tap about 0.5-1 us x 2 pi,
 * far below fs, so the per-cycle kicks of the switched capacitors average out).
 *
-* Estimated wire loads are plain C and say so.
+* sw_et=1 on every resistor: the kit's self-heating network switched on. With it off, each
+* resistor's thermal node keeps only about 1e-12 S to ground and the whole-modulator
+* transients stopped on 'timestep too small' (docs/notes/sim-speed.md); the heating itself is
+* nil at these currents (4 uA, under 0.2 uW a unit).
 
 .subckt refgen VREF VCM TH TL AVSS
 * 28 rhigh units, w = 0.5u (weff 0.46u), l = 3.2u: 1360 ohm/sq x 6.96 sq + heads ~ 9.6 kohm each.
 * Equal units, so the taps are pure ratios; one w and l for all so that mismatch, not
 * geometry, sets their error.
-XR1  VREF n27 AVSS rhigh w=0.5u l=3.2u
-XR2  n27  n26 AVSS rhigh w=0.5u l=3.2u
-XR3  n26  n25 AVSS rhigh w=0.5u l=3.2u
-XR4  n25  n24 AVSS rhigh w=0.5u l=3.2u
-XR5  n24  n23 AVSS rhigh w=0.5u l=3.2u
-XR6  n23  n22 AVSS rhigh w=0.5u l=3.2u
-XR7  n22  n21 AVSS rhigh w=0.5u l=3.2u
-XR8  n21  n20 AVSS rhigh w=0.5u l=3.2u
-XR9  n20  n19 AVSS rhigh w=0.5u l=3.2u
-XR10 n19  n18 AVSS rhigh w=0.5u l=3.2u
-XR11 n18  n17 AVSS rhigh w=0.5u l=3.2u
-XR12 n17  n16 AVSS rhigh w=0.5u l=3.2u
-XR13 n16  TH  AVSS rhigh w=0.5u l=3.2u
+XR1  VREF n27 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR2  n27  n26 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR3  n26  n25 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR4  n25  n24 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR5  n24  n23 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR6  n23  n22 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR7  n22  n21 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR8  n21  n20 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR9  n20  n19 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR10 n19  n18 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR11 n18  n17 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR12 n17  n16 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR13 n16  TH  AVSS rhigh w=0.5u l=3.2u sw_et=1
 * TH = node 15 of 28 counted from AVSS
-XR14 TH   VCM AVSS rhigh w=0.5u l=3.2u
+XR14 TH   VCM AVSS rhigh w=0.5u l=3.2u sw_et=1
 * VCM = node 14 of 28
-XR15 VCM  TL  AVSS rhigh w=0.5u l=3.2u
+XR15 VCM  TL  AVSS rhigh w=0.5u l=3.2u sw_et=1
 * TL = node 13 of 28
-XR16 TL   n12 AVSS rhigh w=0.5u l=3.2u
-XR17 n12  n11 AVSS rhigh w=0.5u l=3.2u
-XR18 n11  n10 AVSS rhigh w=0.5u l=3.2u
-XR19 n10  n9  AVSS rhigh w=0.5u l=3.2u
-XR20 n9   n8  AVSS rhigh w=0.5u l=3.2u
-XR21 n8   n7  AVSS rhigh w=0.5u l=3.2u
-XR22 n7   n6  AVSS rhigh w=0.5u l=3.2u
-XR23 n6   n5  AVSS rhigh w=0.5u l=3.2u
-XR24 n5   n4  AVSS rhigh w=0.5u l=3.2u
-XR25 n4   n3  AVSS rhigh w=0.5u l=3.2u
-XR26 n3   n2  AVSS rhigh w=0.5u l=3.2u
-XR27 n2   n1  AVSS rhigh w=0.5u l=3.2u
-XR28 n1   AVSS AVSS rhigh w=0.5u l=3.2u
+XR16 TL   n12 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR17 n12  n11 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR18 n11  n10 AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR19 n10  n9  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR20 n9   n8  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR21 n8   n7  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR22 n7   n6  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR23 n6   n5  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR24 n5   n4  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR25 n4   n3  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR26 n3   n2  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR27 n2   n1  AVSS rhigh w=0.5u l=3.2u sw_et=1
+XR28 n1   AVSS AVSS rhigh w=0.5u l=3.2u sw_et=1
 * Decoupling: 8 pF on VCM as 2 x 4 pF (51.6u square, 1.5 fF/um^2); 2 pF on each tap.
 XCV1 VCM AVSS cap_cmim w=51.6u l=51.6u
 XCV2 VCM AVSS cap_cmim w=51.6u l=51.6u

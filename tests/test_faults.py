@@ -1,0 +1,34 @@
+"""Planted faults: each patch says it is a deliberate test bug and applies to a copy."""
+
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def test_there_is_a_planted_fault():
+    assert PATCHES
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
+def test_patch_says_so_first(patch):
+    first = patch.read_text().splitlines()[0].lower()
+    assert "deliberate test bug" in first
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
+def test_patch_applies_to_a_copy_and_changes_it(patch, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "ip", copy / "ip")
+    before = {p.name: p.read_text() for p in (copy / "ip").glob("*.sp")}
+    run = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    after = {p.name: p.read_text() for p in (copy / "ip").glob("*.sp")}
+    assert before != after
+    # the product itself is untouched
+    assert (ROOT / "ip" / "int1.sp").read_text() == before["int1.sp"]

@@ -36,7 +36,7 @@ complement (P1B, P1DB, P2B, P2DB) for transmission gates.
 | `bias` | VREF IB1 IB2 RDY AVDD AVSS | constant-gm with start-up; IB1 and IB2 each sink 2.5 uA (tt) from the OTA's diode-connected PMOS; RDY (AVDD level) high only while the bias current flows, AVDD is above its working level and VREF is present |
 | `refgen` | VREF VCM TH TL AVSS | VCM = VREF/2, TH = VCM + VREF/28, TL = VCM - VREF/28 (trim taps), MIM decoupled |
 | `ota1`, `ota2` | INP INN OUTP OUTN CMC VBCM IB AVDD AVSS | OUTP - OUTN = +A (INP - INN); raising CMC lowers the output CM; VBCM is the CMC level at which the output CM is nominal (a replica); IB is the reference current pin (the bias block sinks 2.5 uA from it) |
-| `cmfb` | OUTP OUTN VCMO VBCM CMC PA PAB PB PBB AVDD AVSS | switched-capacitor CMFB: sensing caps stay between each output and CMC; refresh caps sample VCMO - VBCM in PA and sit beside the sensing caps in PB; CMC = VBCM + (Vout_cm - VCMO) in steady state |
+| `cmfb` | OUTP OUTN VCMO VBCM CMC PA PAB PB PBB RST AVDD AVSS | switched-capacitor CMFB: sensing caps stay between each output and CMC; refresh caps sample VCMO - VBCM in PA and sit beside the sensing caps in PB; CMC = VBCM + (Vout_cm - VCMO) in steady state; RST ties CMC to VBCM |
 | `comp` | INP INN P2 P2D Y YB A AB B BB AVDD AVSS | dynamic regenerative comparator, reset while P2 is low, regenerating at P2's rise; an SR latch holds Y (1 when INP > INN at P2's rise) until the next decision; A = Y and P2D, B = YB and P2D, never both high; AB, BB their complements |
 | `trimdac` | TOPP TOPN VCM TH TL P1D P2D T0..T5 T0B..T5B AVSS | 6-bit bipolar binary array beside Cs1; TOPP/TOPN are Cs1's top-plate nodes |
 | `int1` | UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB T0..T5 T0B..T5B IB OUTP OUTN AVDD AVSS | first integrator: OTA1, CMFB, switches, Cs1, Ci1, trim |

@@ -1,0 +1,49 @@
+# Design review: the findings and what shows each
+
+The architecture plan was reviewed before any circuit existed (the "Design review of the
+architecture plan", findings R1-R6), and a second reading of the plan and the specification
+added case C1 (below). Each finding has a test or a run in this project that shows it cannot
+come back; this table names it and gives its result with the run that made it. "tt" is the
+typical corner (AVDD 3.3 V, DVDD 1.2 V, 27 C); every figure is from the schematic.
+
+| finding | what shows it | result | run |
+|---|---|---|---|
+REVIEW_ROWS
+
+## Notes on the table
+
+- R1. The trim array is a sampled branch on Cs1's top-plate nodes (`ip/trimdac.sp`,
+  `ip/int1.sp`). The `trim` bench measures each code's input-referred offset from the slope
+  of v1 over a pair of cycles with the loop open (the DAC alternating, so it cancels over the
+  pair), never from a one-phase step. The planted fault `tests/faults/trim_on_summing_node.patch`
+  wires the array's top plates to the summing nodes for good, the plan's original slip:
+  sign-off must see `trim_step_min` fail with it.
+- R2. Cff is crossed on both connections (`ip/int2.sp`, charge rule written beside its
+  switches). `int2_coef` measures the coefficients a2, b2 and c2 with their signs from a
+  transient of the second integrator alone (b2 = -0.1 if Cff's input were uncrossed; rows
+  `int2_feedforward_coefficient` and `int2_v1_coefficient` of the project); `mod_dc` prints the
+  mean of v1 at +0.3 V (near 0 when right, about +0.3 V when wrong) and its peak per side.
+- R3. The tie rule and the search belong to the calibration logic and its bench
+  (`fsm_bench`), not built yet: listed in `signoff/pending`. The trim LSB is set by ratios
+  (Cu/Cs1 x VREF/7, `ip/refgen.sp`, `ip/trimdac.sp`) near the low end of the row.
+- R4. `int1_step` makes the worst step of the plan (u = +FS, y = -VREF, from reset), with
+  the real clock generator, bias, comparator drivers and the second integrator as load, and
+  prints `settle_ns`. OTA1's tail follows IB1 x 11; the bias block's IB1 at each corner is
+  printed by `bias_startup`.
+- R5. RDY comes from the bias block through a down-shifter and reads 0 with AVDD absent
+  (`ip/lsdn.sp`); the FSM that waits for it is not built yet (pending). `startup` shows RDY
+  and the bias rising from an AVDD ramp.
+- R6. Seconds per cycle of the whole modulator at tt, and the time of one whole
+  `signoff run`, are recorded in the table; the whole-modulator benches are sized from them
+  (`benches/mod_dc.sp`, `benches/mod_fs.sp`).
+- C1 (second reading, section 4 and 6 of the plan: RDY while AVDD is still low). The case:
+  AVDD ramping from 0 to 3.3 V in 20 ms, the bias starting near 1.5 V, and a RDY that only
+  looks at bias current would let the offset search start while the NMOS reference switches
+  (gated at AVDD) can't pass 1.2 V; their P/N threshold mismatch then shows as millivolts of
+  false offset, and the search can end about 3 mV off with done high. The case held for the
+  plan. The bias block's RDY now also needs AVDD above its working level (a divider of AVDD
+  against VREF, 2.84 V rising and 2.77 V falling at tt) and VREF present; `bias_startup` ramps
+  AVDD over 20 ms and prints the AVDD at which RDY rises (project row `rdy_supply_level`,
+  at least 2.7 V) and RDY with VREF absent (`rdy_needs_vref`). The FSM's part (synchronise
+  rdy, restart the search whenever it falls) is written into the FSM's pending entry. Not yet
+  shown: the whole modulator converting at AVDD = 2.84 V, the lowest level RDY admits.
