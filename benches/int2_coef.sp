@@ -37,17 +37,23 @@ VUP ups 0 PWL(0 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.65)
 VUN uns 0 PWL(0 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.55)
 RUP ups up 100
 RUN uns un 100
-* comparator inputs: Y = 1 in even cycles
-VCI cis 0 PULSE(1.25 1.15 {tck} 1n 1n {tck-1n} {2*tck})
-RCI cis cinp 10k
-VCN cinn 0 1.2
+* comparator inputs: +0.05 V in even cycles (Y = 1), -0.05 V in odd ones
+VCI cis 0 PULSE(1.225 1.175 {tck} 1n 1n {tck-1n} {2*tck})
+VCN cns 0 PULSE(1.175 1.225 {tck} 1n 1n {tck-1n} {2*tck})
+* both through 1 kohm with 1 pF, as the second integrator's outputs with Ci2 on them: equal
+* impedances, so the comparator's kickback stays common mode (a stiff source on one side
+* and 10 kohm on the other let the kickback decide: Y stuck at 0)
+RCI cis cinp 1k
+RCN cns cinn 1k
+CCI cinp 0 1p
+CCN cinn 0 1p
 XCMP cinp cinn p2 p2d y yb a ab b bb avdd 0 comp
 XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 + ib2 v2p v2n avdd 0 int2
 * its load: the comparator input
 XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-7 gmin=1e-13
 .tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control

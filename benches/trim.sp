@@ -49,10 +49,16 @@ VT3B t3b 0 PULSE({vdd} 0 {tz+8*tc} 1n 1n {8*tc-1n} {16*tc})
 VT4B t4b 0 PULSE({vdd} 0 {tz+16*tc} 1n 1n {16*tc-1n} {32*tc})
 VT5B t5b 0 PULSE({vdd} 0 {tz+32*tc} 1n 1n {32*tc-1n} {64*tc})
 * comparator inputs: +0.05 V in even cycles (Y = 1, DAC subtracts VREF), -0.05 V in odd ones;
-* changes at CLK's falls, far from the decision at CLK's rise; 10 kohm source
-VCI cis 0 PULSE(1.25 1.15 {tck} 1n 1n {tck-1n} {2*tck})
-RCI cis cinp 10k
-VCN cinn 0 1.2
+* changes at CLK's falls, far from the decision at CLK's rise
+VCI cis 0 PULSE(1.225 1.175 {tck} 1n 1n {tck-1n} {2*tck})
+VCN cns 0 PULSE(1.175 1.225 {tck} 1n 1n {tck-1n} {2*tck})
+* both through 1 kohm with 1 pF, as the second integrator's outputs with Ci2 on them: equal
+* impedances, so the comparator's kickback stays common mode (a stiff source on one side
+* and 10 kohm on the other let the kickback decide: Y stuck at 0)
+RCI cis cinp 1k
+RCN cns cinn 1k
+CCI cinp 0 1p
+CCN cinn 0 1p
 XCMP cinp cinn p2 p2d y yb a ab b bb avdd 0 comp
 * inputs shorted to VCM
 XINT1 vcm vcm vref vcm th tl p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
@@ -60,7 +66,7 @@ XINT1 vcm vcm vref vcm th tl p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 XINT2 v1p v1n vcm vcm vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 + ib2 v2p v2n avdd 0 int2
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-7 gmin=1e-13
 .tran 2n {130.2*tck}
 .save v(clk) v(v1p) v(v1n)
 .control

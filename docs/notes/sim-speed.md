@@ -1,20 +1,24 @@
-# Whole modulator: slow transients, and 'timestep too small' at looser settings
+# Whole modulator: 'timestep too small', and the speed of the transients
 
-Seen (whole-modulator DC deck, tt, about 330 PSP transistors): 20 cycles took 278 s with gear
-integration at reltol 1e-4 and a 2 ns step limit, about 1100 time points per cycle, most of
-them in the 25 ns after each clock edge, at about 12 ms a point.
-Tried, each on 10-14 cycles: trapezoidal or gear at reltol 1e-3 or 5e-4, gear at 3e-4, with
-more Newton iterations (itl4 100), rshunt 1e12, gmin 1e-11, backward Euler, trapezoidal
-damping (xmu 0.4), and a 20 ns, 5 ns or 2 ns step limit. Trapezoidal at reltol 1e-3 ran at
-about 3 s per cycle when it ran, but every one of these stopped at some point with 'timestep
-too small', mostly 7-10 ns after a clock edge, the node named varying with the deck (vref,
-inp, an internal clock node). Gear at reltol 1e-4 with a 20 ns limit also stopped once (in
-the sign-off run of mod_dc, cycle 15).
-Narrowed down (the first integrator alone with its clocks, bias, references and comparator,
-trapezoidal at 1e-3): it runs without the trim array and without its capacitors, and stops
-with the array's capacitors on the top plates, whether they switch or sit on VCM through
-1 kohm, with plain capacitors in place of cap_cmim, with plain resistors in place of rhigh
-and rppd, without the cmfb dummies and with either OTA. The cause is not found.
-Fix (a work-round, not a cure): every transient bench uses gear at reltol 1e-4 with the step
-held to 2 ns, the setting that ran every deck tried; the whole-modulator decks are sized for
-its speed (docs/review.md, R6).
+Seen (whole-modulator DC deck and the block transients, tt): runs stopped with 'timestep too
+small' at random points, mostly 7-10 ns after a clock edge or during the supply ramp, the
+node named varying (vref, inp, an internal clock node, a resistor's internal node); with the
+supply up at t = 0 the operating point failed on every node. Trapezoidal or gear integration
+at reltol 1e-3, 5e-4 or 3e-4 failed sooner; gear at reltol 1e-4 failed less often.
+Causes found, each by removing it from a deck that failed (runs in the project's scratch
+folders, each 10-24 cycles):
+1. The CMFB's CMC node had no DC path: only capacitors and switches. The operating point
+   was singular there, and so was the state through the supply ramp. Fix: a reset switch in
+   `ip/cmfb.sp` ties CMC to VBCM while RST is high (a designed power-up state as well).
+2. The kit resistors' thermal node (r3_cmc) keeps only about 1e-12 S to ground with
+   self-heating off; the second integrator's block deck stopped on that node. Fix: sw_et=1
+   on every rhigh/rppd (the kit's self-heating network on; the heating is nil at these
+   currents).
+3. A 100 nF board capacitor behind the reference's 10 ohm made the same deck stop; 1 nF, or
+   1 ohm, or no capacitor, ran. Fix: the benches' reference is 1.2 V through 10 ohm alone.
+With these, gear at reltol 1e-4 runs every deck tried; looser settings still stop during
+the supply ramp, so all transient benches keep gear at 1e-4.
+Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
+in the 25 ns after each clock edge, about 14 ms a point for some 330 PSP transistors), the
+same with a 2 ns or a 20 ns step limit. The whole-modulator benches are sized from it
+(docs/review.md, R6).
