@@ -53,7 +53,7 @@ XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 * its load: the comparator input
 XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 
-.options method=gear reltol=1e-4 vntol=1e-7 gmin=1e-13
+.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
 .tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control

@@ -9,7 +9,7 @@
 * Trim code 32 (TRIM5 = 1): +0.39 mV of trim, within half an LSB of none.
 * Each deck also sets .param ncyc, the cycles to run: 8 of reset, about 10 for the loop to
 * settle from reset, then the 2N - 1 bits of a sinc2 of length N (the post script's --n).
-* Integration: gear at reltol 1e-4, vntol 1e-7, gmin 1e-13, the internal step held to 2 ns
+* Integration: gear at reltol 1e-4, vntol 1e-8, gmin 1e-14, the internal step held to 2 ns
 * (looser settings stop with 'timestep too small', see docs/notes/sim-speed.md).
 * Figures: iavdd_ua (mean AVDD current from cycle 40 to the end, from this transient), and
 * from benches/mod_post.py: est_mv and err_mv (sinc2 of length N over the last 2N - 1 bits),
@@ -49,7 +49,7 @@ CRDY rdy 0 5f
 
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
-.options method=gear reltol=1e-4 vntol=1e-7 gmin=1e-13
+.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
 .tran 2n {ncyc*tck}
 .meas tran iavdd_a avg i(VAVDD) from={40*tck} to={ncyc*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'

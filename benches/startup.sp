@@ -39,7 +39,7 @@ CRDY rdy 0 5f
 
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
-.options method=gear reltol=1e-4 vntol=1e-7 gmin=1e-13
+.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
 .tran 2n 70u
 .save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .control

@@ -15,14 +15,14 @@ REVIEW_ROWS
 - R1. The trim array is a sampled branch on Cs1's top-plate nodes (`ip/trimdac.sp`,
   `ip/int1.sp`). The `trim` bench measures each code's input-referred offset from the slope
   of v1 over a pair of cycles with the loop open (the DAC alternating, so it cancels over the
-  pair), never from a one-phase step. The planted fault `tests/faults/trim_on_summing_node.patch`
-  wires the array's top plates to the summing nodes for good, the plan's original slip:
-  sign-off must see `trim_step_min` fail with it.
+  pair), never from a one-phase step; a dead array would give no step at any code.
 - R2. Cff is crossed on both connections (`ip/int2.sp`, charge rule written beside its
   switches). `int2_coef` measures the coefficients a2, b2 and c2 with their signs from a
   transient of the second integrator alone (b2 = -0.1 if Cff's input were uncrossed; rows
   `int2_feedforward_coefficient` and `int2_v1_coefficient` of the project); `mod_dc` prints the
   mean of v1 at +0.3 V (near 0 when right, about +0.3 V when wrong) and its peak per side.
+  The planted fault `tests/faults/cff_input_uncrossed.patch` takes Cff's input uncrossed, the
+  plan's slip: sign-off must see `int2_feedforward_coefficient` fail with it.
 - R3. The tie rule and the search belong to the calibration logic and its bench
   (`fsm_bench`), not built yet: listed in `signoff/pending`. The trim LSB is set by ratios
   (Cu/Cs1 x VREF/7, `ip/refgen.sp`, `ip/trimdac.sp`) near the low end of the row.

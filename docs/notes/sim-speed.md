@@ -16,8 +16,12 @@ folders, each 10-24 cycles):
    currents).
 3. A 100 nF board capacitor behind the reference's 10 ohm made the same deck stop; 1 nF, or
    1 ohm, or no capacitor, ran. Fix: the benches' reference is 1.2 V through 10 ohm alone.
-With these, gear at reltol 1e-4 runs every deck tried; looser settings still stop during
-the supply ramp, so all transient benches keep gear at 1e-4.
+4. Still, the trim deck stopped at tt (10.75 us) and at ss_hot (10.27 us) with gear at 1e-4;
+   vntol 1e-7 with gmin 1e-13 let the tt deck run its 130 cycles, and vntol 1e-8 with gmin
+   1e-14 (or reltol 5e-5) let the ss_hot one run past its stop. Fix: vntol 1e-8 and gmin
+   1e-14 in every transient bench. The cause inside the devices is not found.
+Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
+ramp, so all transient benches keep gear at 1e-4.
 Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
 in the 25 ns after each clock edge, about 14 ms a point for some 330 PSP transistors), the
 same with a 2 ns or a 20 ns step limit. The whole-modulator benches are sized from it
