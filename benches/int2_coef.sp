@@ -16,7 +16,8 @@ int2_coef: the second integrator's coefficients and their signs, from a transien
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
 VREFS vrefs 0 1.2
-RREF vrefs vref 10
+* bench reference: 1.2 V through 1 ohm, buffered (10 ohm stops ngspice, docs/notes/sim-speed.md)
+RREF vrefs vref 1
 
 VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
 RCLK clks clk 100

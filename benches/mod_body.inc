@@ -19,10 +19,11 @@
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
-* bench reference: 1.2 V through 10 ohm, the output of a reference buffer (no 100 nF board
-* capacitor: with it ngspice stops on "timestep too small", docs/notes/sim-speed.md)
+* bench reference: 1.2 V through 1 ohm, a buffered bench reference (through 10 ohm, with or
+* without a 100 nF board capacitor, ngspice stops on 'timestep too small' within tens of
+* cycles, docs/notes/sim-speed.md)
 VREFS vrefs 0 PWL(0 0 1u 1.2)
-RREF vrefs vref 10
+RREF vrefs vref 1
 
 * input: CM 0.6 V, +-vin/2, each through 100 ohm
 VINP inps 0 PWL(0 0 1u {0.6+vin/2})

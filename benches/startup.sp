@@ -15,7 +15,8 @@ startup: self-biased start-up of the whole modulator from an AVDD ramp
 VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 {dvdd}
 VREFS vrefs 0 1.2
-RREF vrefs vref 10
+* bench reference: 1.2 V through 1 ohm, buffered (10 ohm stops ngspice, docs/notes/sim-speed.md)
+RREF vrefs vref 1
 
 VINP inps 0 0.6
 VINN inns 0 0.6

@@ -15,11 +15,16 @@ folders, each 10-24 cycles):
    on every rhigh/rppd (the kit's self-heating network on; the heating is nil at these
    currents).
 3. A 100 nF board capacitor behind the reference's 10 ohm made the same deck stop; 1 nF, or
-   1 ohm, or no capacitor, ran. Fix: the benches' reference is 1.2 V through 10 ohm alone.
+   1 ohm, or no capacitor, ran. Fix: no board capacitor on the benches' reference.
 4. Still, the trim deck stopped at tt (10.75 us) and at ss_hot (10.27 us) with gear at 1e-4;
    vntol 1e-7 with gmin 1e-13 let the tt deck run its 130 cycles, and vntol 1e-8 with gmin
    1e-14 (or reltol 5e-5) let the ss_hot one run past its stop. Fix: vntol 1e-8 and gmin
    1e-14 in every transient bench. The cause inside the devices is not found.
+5. With all of that, CI's first whole run still stopped in mod_dc (tt at 46.9 us, ss_cold,
+   ss_hot) and trim (tt at 57.6 us). In the trim deck, trim levels from ideal sources, or
+   VREF through 1 ohm or 1 mohm instead of 10 ohm, ran; the kit resistors replaced by plain
+   ones did not. Fix: the benches' reference is 1.2 V through 1 ohm, a buffered bench
+   reference. The cause inside the devices is still not found.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
 Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
