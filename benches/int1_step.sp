@@ -15,12 +15,13 @@ int1_step: first integrator settling after the worst full-scale step (design rev
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
-VREFS vrefs 0 1.2
-* bench reference: 1.2 V through 1 ohm, buffered (10 ohm stops ngspice, docs/notes/sim-speed.md)
+VREFS vrefs 0 PWL(0 0 1u 1.2)
+* bench reference: 1.2 V through 1 ohm, buffered, ramped with AVDD (10 ohm, or VREF up
+* before AVDD, stops ngspice, docs/notes/sim-speed.md)
 RREF vrefs vref 1
 
 * u = +FS: each pin through 100 ohm
-VUP ups 0 1.2
+VUP ups 0 PWL(0 0 1u 1.2)
 RUP ups up 100
 VUN uns 0 0
 RUN uns un 100

@@ -15,8 +15,9 @@ int2_coef: the second integrator's coefficients and their signs, from a transien
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
-VREFS vrefs 0 1.2
-* bench reference: 1.2 V through 1 ohm, buffered (10 ohm stops ngspice, docs/notes/sim-speed.md)
+VREFS vrefs 0 PWL(0 0 1u 1.2)
+* bench reference: 1.2 V through 1 ohm, buffered, ramped with AVDD (10 ohm, or VREF up
+* before AVDD, stops ngspice, docs/notes/sim-speed.md)
 RREF vrefs vref 1
 
 VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
@@ -29,13 +30,13 @@ XREF vref vcm th tl 0 refgen
 * no source edge falls on a CLK edge (coincident breakpoints stop ngspice)
 VRST rst 0 PULSE(0 {vdd} {0.25*tck} 1n 1n {1.5*tck-1n} {10*tck})
 VRSTB rstb 0 PULSE({vdd} 0 {0.25*tck} 1n 1n {1.5*tck-1n} {10*tck})
-* v1 source (window A) and u source (window B), changing in reset, 1 kohm
-VV1P v1ps 0 PWL(0 1.25 {10.3*tck} 1.25 {10.3*tck+1n} 1.2)
-VV1N v1ns 0 PWL(0 1.15 {10.3*tck} 1.15 {10.3*tck+1n} 1.2)
+* v1 source (window A) and u source (window B), ramped with AVDD, changing in reset, 1 kohm
+VV1P v1ps 0 PWL(0 0 1u 1.25 {10.3*tck} 1.25 {10.3*tck+1n} 1.2)
+VV1N v1ns 0 PWL(0 0 1u 1.15 {10.3*tck} 1.15 {10.3*tck+1n} 1.2)
 RV1P v1ps v1p 1k
 RV1N v1ns v1n 1k
-VUP ups 0 PWL(0 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.65)
-VUN uns 0 PWL(0 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.55)
+VUP ups 0 PWL(0 0 1u 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.65)
+VUN uns 0 PWL(0 0 1u 0.6 {10.3*tck} 0.6 {10.3*tck+1n} 0.55)
 RUP ups up 100
 RUN uns un 100
 * comparator inputs: +0.05 V in even cycles (Y = 1), -0.05 V in odd ones

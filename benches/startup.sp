@@ -1,6 +1,6 @@
 startup: self-biased start-up of the whole modulator from an AVDD ramp
-* AVDD ramps from 0 to {vdd} in 10 us with DVDD, VREF and CLK already present, as at
-* power-up; CAL and RSTI are held high, as the calibration logic holds them until RDY.
+* AVDD ramps from 0 to {vdd} in 10 us with DVDD and CLK already present and VREF and the
+* inputs ramping with it (VREF held up before AVDD stops ngspice, docs/notes/sim-speed.md); CAL and RSTI are held high, as the calibration logic holds them until RDY.
 * Figures (benches/startup_post.py), all from the instant AVDD reaches 90% of {vdd}:
 *   t_rdy_us    RDY (DVDD level) rises
 *   t_bias_us   the OTA1 bias line (IB1 pin) stays within 5 mV of its final value
@@ -14,12 +14,13 @@ startup: self-biased start-up of the whole modulator from an AVDD ramp
 
 VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 {dvdd}
-VREFS vrefs 0 1.2
-* bench reference: 1.2 V through 1 ohm, buffered (10 ohm stops ngspice, docs/notes/sim-speed.md)
+VREFS vrefs 0 PWL(0 0 10u 1.2)
+* bench reference: 1.2 V through 1 ohm, buffered, ramped with AVDD (10 ohm, or VREF up
+* before AVDD, stops ngspice, docs/notes/sim-speed.md)
 RREF vrefs vref 1
 
-VINP inps 0 0.6
-VINN inns 0 0.6
+VINP inps 0 PWL(0 0 10u 0.6)
+VINN inns 0 PWL(0 0 10u 0.6)
 RINP inps inp 100
 RINN inns inn 100
 VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})

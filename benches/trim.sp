@@ -23,8 +23,9 @@ trim: trim DAC steps over all 64 codes, slope of v1 with the loop open (design r
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
-VREFS vrefs 0 1.2
-* bench reference: 1.2 V through 1 ohm, buffered (10 ohm stops ngspice, docs/notes/sim-speed.md)
+VREFS vrefs 0 PWL(0 0 1u 1.2)
+* bench reference: 1.2 V through 1 ohm, buffered, ramped with AVDD (10 ohm, or VREF up
+* before AVDD, stops ngspice, docs/notes/sim-speed.md)
 RREF vrefs vref 1
 
 VCLK clks 0 PULSE(0 {dvdd} {0.5*tck} 1n 1n {0.5*tck-1n} {tck})
