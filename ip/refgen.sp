@@ -11,9 +11,9 @@
 * one of them in P2D, one side on TH where the other is on TL): with the ~33 kohm Thevenin
 * resistance of each tap this lowers TH - TL by about 1% at every code alike.
 * MIM decoupling: 16 pF on VCM, 2 pF on each tap. VCM takes the top plates' charge every
-* phase and, with CAL high, both integrators' sampling charge: with 8 pF behind ~70 kohm it
-* jumped at every phase, and the trim and whole-modulator transients stopped on 'timestep
-* too small' (docs/notes/sim-speed.md); 16 pF behind ~33 kohm holds it.
+* phase and, with CAL high, both integrators' sampling charge: with 8 pF behind ~70 kohm the
+* trim bench (inputs on VCM, as in CAL) stopped on 'timestep too small', and ran with a
+* stiffer VCM (docs/notes/sim-speed.md); 16 pF behind ~33 kohm is that stiffer VCM.
 *
 * sw_et=1 on every resistor: the kit's self-heating network switched on. With it off, each
 * resistor's thermal node keeps only about 1e-12 S to ground and the whole-modulator

@@ -34,7 +34,32 @@ Figures from `signoff sim` or `signoff run` at the typical corner (tt: AVDD 3.3 
 27 C) on the schematic (every block as transistors, estimated wire loads). Each row names the
 run that made it.
 
-RESULTS_TABLE
+| row (specification or project) | limit | tt | other corners (ss_hot / ss_cold / ff_cold) | source |
+|---|---|---|---|---|
+| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / open (run still going) / not measured (ngspice stopped at 51.8 us) | schematic |
+| conversion_near_fs: -0.96 V DC | <= 3 mV | **not measured**: ngspice stopped at 108 us of 146 us | tt only | schematic |
+| supply_current (AVDD, while converting) | <= 170 uA | **91.1 uA** | tt only (93.5 uA at ss_hot) | schematic |
+| mean of v1 at +0.3 V (feedforward check, R2) | near 0 | 10.2 mV | 8.8 / - / - | schematic |
+| peak of either int1 output from 1.2 V | (swing 0.45-2.5 V per side) | 721 mV | 692 / - / - | schematic |
+| ota1_dc_gain | >= 60 dB | **78.9 dB** | 79.7 / 78.6 / 78.3 | schematic |
+| int1_phase_margin (worse phase) | >= 60 deg | **71.0 deg** | 72.5 / 70.6 / 69.3 | schematic |
+| int1_cm_phase_margin | >= 45 deg | **84.8 deg** | 84.4 / 84.1 / 85.2 | schematic |
+| int1_settling, 0.1% of the worst full-scale step | <= 400 ns | **181 ns** | 219 / 239 / 146 | schematic |
+| int2_phase_margin | >= 45 deg | **82.4 deg** | 83.3 / 82.4 / 81.4 | schematic |
+| int2_cm_phase_margin | >= 45 deg | **84.4 deg** | 84.6 / 84.3 / 84.2 | schematic |
+| trim_step_min / trim_step_max | 0.7-0.9 mV | **0.769 / 0.776 mV** | 0.759-0.773 / 0.763-0.774 / not measured (stopped at 13.7 us) | schematic |
+| trim_monotonic | 1 | **1** | 1 / 1 / not measured | schematic |
+| startup (90% AVDD to bias and integrators settled) | <= 50 us | **not measured**: stopped at 44.5 us | 60.9 us (missed) / not measured (7.8 us) / not measured (44.9 us) | schematic |
+| int2 coefficients a2 / b2 (project rows, R2) | 0.18-0.22 / 0.09-0.11 | 0.200 / 0.0999 | 0.1999 / 0.0999 at every corner | schematic |
+| comparator wrong decisions / A-B overlap (project) | 0 / 0 ns | 0 / 0 | 0 / 0 at every corner | schematic |
+| RDY's AVDD level on a 20 ms ramp (project, case C1) | >= 2.7 V | 2.84 V | 2.84 V at every corner | schematic |
+| RDY with VREF absent (project) | 0 | 0 | 0 at every corner | schematic |
+| clock non-overlap / delay / lost per phase (project) | >= 5 / >= 3 / <= 40 ns | 10.1 / 7.3 / 20.2 | ff_cold 6.3 / 4.2 / 12.5; ss_hot 16.4 / 12.2 / 33.4 | schematic |
+
+Run: `bash .ci/run` (`signoff run signoff/anchorzero.toml`, whole) on a clean clone of
+commit "refgen: stiffer VCM (16 pF, 4.7 kohm units); benches ramp the reference and inputs
+with AVDD", 2026-12-23, 8 cores. The model, SNDR, calibration and logic rows are not built
+yet.
 
 Open items (rows not met, parts not built) are listed in `signoff/pending`, which CI prints.
 

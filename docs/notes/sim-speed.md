@@ -25,6 +25,12 @@ folders, each 10-24 cycles):
    VREF through 1 ohm or 1 mohm instead of 10 ohm, ran; the kit resistors replaced by plain
    ones did not. Fix: the benches' reference is 1.2 V through 1 ohm, a buffered bench
    reference. The cause inside the devices is still not found.
+6. The trim deck then stopped at tt at 2.94 us. It ran without the second integrator, or
+   without the trim array, or with the inputs from a 0.6 V source instead of VCM, or with
+   32 pF on VCM, or with refgen's string at a quarter of its resistance: VCM, loaded by every
+   top plate and (as with CAL high) both integrators' inputs, sat behind only
+   8 pF and about 70 kohm (its jumps were not measured). Fix: refgen gives VCM 16 pF and units of about 4.7 kohm (a stiffer
+   VCM is needed on silicon too, in CAL); the benches ramp VREF and the inputs with AVDD.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
 Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
