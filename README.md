@@ -36,7 +36,7 @@ run that made it.
 
 | row (specification or project) | limit | tt | other corners (ss_hot / ss_cold / ff_cold) | source |
 |---|---|---|---|---|
-| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / open (run still going) / not measured (ngspice stopped at 51.8 us) | schematic |
+| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / not finished after 63 min when this table was written / not measured (ngspice stopped at 51.8 us) | schematic |
 | conversion_near_fs: -0.96 V DC | <= 3 mV | **not measured**: ngspice stopped at 108 us of 146 us | tt only | schematic |
 | supply_current (AVDD, while converting) | <= 170 uA | **91.1 uA** | tt only (93.5 uA at ss_hot) | schematic |
 | mean of v1 at +0.3 V (feedforward check, R2) | near 0 | 10.2 mV | 8.8 / - / - | schematic |
@@ -58,8 +58,9 @@ run that made it.
 
 Run: `bash .ci/run` (`signoff run signoff/anchorzero.toml`, whole) on a clean clone of
 commit "refgen: stiffer VCM (16 pF, 4.7 kohm units); benches ramp the reference and inputs
-with AVDD", 2026-12-23, 8 cores. The model, SNDR, calibration and logic rows are not built
-yet.
+with AVDD", 2026-12-23, 8 cores; the figures were read from its run folders while its
+slowest run (mod_dc at ss_cold) was still going, so its verdict line is not quoted here.
+The model, SNDR, calibration and logic rows are not built yet.
 
 Open items (rows not met, parts not built) are listed in `signoff/pending`, which CI prints.
 
