@@ -18,7 +18,7 @@
 * sw_et=1 on every resistor: the kit's self-heating network switched on. With it off, each
 * resistor's thermal node keeps only about 1e-12 S to ground and the whole-modulator
 * transients stopped on 'timestep too small' (docs/notes/sim-speed.md); the heating itself is
-* nil at these currents (4 uA, under 0.2 uW a unit).
+* nil at these currents (9 uA, under 0.5 uW a unit).
 
 .subckt refgen VREF VCM TH TL AVSS
 * 28 rhigh units, w = 1u (weff 0.96u), l = 3.2u: 1360 ohm/sq x 3.33 sq + heads ~ 4.7 kohm each.

@@ -16,7 +16,7 @@
 * for code c = sum Tk 2^k: the fixed half unit is built in, and a higher code adds a more
 * positive input.
 * Cu = 1.75u x 1.75u cap_cmim = 4.87 fF (1.5 fF/um^2 + 40 aF/um edge); Cs1 = 4 x 269.9 fF
-* = 1080 fF: LSB = 0.774 mV from the ratios, about 0.76 mV after the taps' ~2% load drop,
+* = 1080 fF: LSB = 0.774 mV from the ratios (the trim bench measured 0.773 mV mean at tt),
 * near the low end of the 0.7-0.9 mV row. Array per side 63 Cu = 0.31 pF (<= 0.4 pF).
 *
 * The switch pair P2D-then-code (two NMOS in series) steers each bit without logic gates:
