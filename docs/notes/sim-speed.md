@@ -31,6 +31,11 @@ folders, each 10-24 cycles):
    top plate and (as with CAL high) both integrators' inputs, sat behind only
    8 pF and about 70 kohm (its jumps were not measured). Fix: refgen gives VCM 16 pF and units of about 4.7 kohm (a stiffer
    VCM is needed on silicon too, in CAL); the benches ramp VREF and the inputs with AVDD.
+7. CI's whole run with all of this still stopped mod_fs at tt (108 us), mod_dc at ff_cold
+   (51.8 us), trim at ff_cold (13.7 us) and startup at tt, ss_cold and ff_cold. The same
+   generated mod_fs deck at reltol 5e-5 ran all 150 cycles in a scratch run (2.58 mV from
+   -0.96 V), as did the ff_cold trim deck to past its stop: the next step is reltol 5e-5 in
+   every transient bench, at about 20% more time. Open.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
 Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
