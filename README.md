@@ -98,7 +98,9 @@ configuration in `signoff/`, and prints `signoff/pending`.
   estimated wire loads (plain capacitors named CW... in the subcircuits).
 - ngspice's devices are silent in transient: the benches carry no noise; noise figures will
   be estimates from .noise, and say so.
-- The whole-modulator benches use gear integration at reltol 1e-4 with the step held to 2 ns;
-  looser settings stop with 'timestep too small' (`docs/notes/sim-speed.md`).
+- The transient benches use gear integration at reltol 1e-4, vntol 1e-8, gmin 1e-14, with
+  the step held to 2 ns, and a reference through 1 ohm ramped with AVDD; even so some runs
+  stop with 'timestep too small' (`docs/notes/sim-speed.md`), and those rows stand in
+  `signoff/pending` as not measured.
 - The figures at the other corners (ss_hot, ss_cold, ff_cold) come from CI's whole
   `signoff run`; rows that miss there stand in `signoff/pending`.
