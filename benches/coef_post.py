@@ -16,22 +16,17 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np  # noqa: E402
 
-from meas import (MeasError, read_wrdata, edge_times, sample_at, slope_per_cycle,  # noqa: E402
-                  pair_gain)
+from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
+                  slope_per_cycle, pair_gain)
 
 VREF = 1.2
 DRIVE = 0.1
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        dvdd = float(os.environ["SIGNOFF_DVDD"])
-    except (KeyError, ValueError):
-        print("coef_post: SIGNOFF_DVDD is not set", file=sys.stderr)
-        return 1
-    try:
-        w = read_wrdata(os.path.join(folder, "coef.txt"), ["clk", "v2p", "v2n"])
+        dvdd = run_env("dvdd")
+        w = read_wrdata(run_file("coef.txt"), ["clk", "v2p", "v2n"])
         falls = edge_times(w["t"], w["clk"], dvdd / 2, rising=False)
         if falls.size < 20:
             raise MeasError(f"{falls.size} cycles, the bench needs 20")

@@ -50,7 +50,6 @@ CRDY rdy 0 5f
 
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
-.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
 .tran 2n {ncyc*tck}
 .meas tran iavdd_a avg i(VAVDD) from={40*tck} to={ncyc*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'

@@ -9,5 +9,6 @@ mod_dc: whole modulator on transistors converting a +0.3 V differential DC input
 .include ip/int2.sp
 .include ip/modulator.sp
 .param vin=0.3 ncyc=150
+.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
 .include benches/mod_body.inc
 .end

@@ -9,5 +9,8 @@ mod_fs: whole modulator on transistors converting -0.96 V differential DC (80% o
 .include ip/int2.sp
 .include ip/modulator.sp
 .param vin=-0.96 ncyc=150
+* reltol 5e-5 (mod_dc keeps 1e-4): at 1e-4 ngspice stopped this deck at tt with 'timestep
+* too small' at 108 us of 146 us; at 5e-5 it runs through (docs/notes/sim-speed.md, 7 and 8)
+.options method=gear reltol=5e-5 vntol=1e-8 gmin=1e-14
 .include benches/mod_body.inc
 .end

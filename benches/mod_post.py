@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np  # noqa: E402
 
-from meas import (MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
+from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
                   bits_from_levels, bit_density, sinc2_estimate)
 
 VREF = 1.2
@@ -34,12 +34,9 @@ def main():
     ap.add_argument("--n", type=int, required=True, help="sinc2 length")
     ap.add_argument("--file", default="mod.txt")
     args = ap.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", "nan"))
     try:
-        if not np.isfinite(dvdd):
-            raise MeasError("SIGNOFF_DVDD is not set")
-        w = read_wrdata(os.path.join(folder, args.file), ["clk", "bs", "v1p", "v1n"])
+        dvdd = run_env("dvdd")
+        w = read_wrdata(run_file(args.file), ["clk", "bs", "v1p", "v1n"])
         falls = edge_times(w["t"], w["clk"], dvdd / 2, rising=False)
         falls = falls[falls < w["t"][-1]]
         nwin = 2 * args.n - 1

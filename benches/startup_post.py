@@ -12,19 +12,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas import MeasError, read_wrdata, edge_times, settle_time  # noqa: E402
+from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, settle_time)  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        dvdd = float(os.environ["SIGNOFF_DVDD"])
-    except (KeyError, ValueError):
-        print("startup_post: SIGNOFF_VDD or SIGNOFF_DVDD is not set", file=sys.stderr)
-        return 1
-    try:
-        w = read_wrdata(os.path.join(folder, "startup.txt"),
+        vdd, dvdd = run_env("vdd", "dvdd")
+        w = read_wrdata(run_file("startup.txt"),
                         ["avdd", "rdy", "ib1", "v1p", "v1n", "v2p", "v2n"])
         t = w["t"]
         up = edge_times(t, w["avdd"], 0.9 * vdd, rising=True)

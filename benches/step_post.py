@@ -14,18 +14,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np  # noqa: E402
 
-from meas import MeasError, read_wrdata, edge_times, sample_at, settle_time  # noqa: E402
+from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
+                  settle_time)
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("step_post: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 1
-    try:
-        w = read_wrdata(os.path.join(folder, "step.txt"), ["p2", "rst", "v1p", "v1n"])
+        vdd = run_env("vdd")
+        w = read_wrdata(run_file("step.txt"), ["p2", "rst", "v1p", "v1n"])
         t = w["t"]
         v1 = w["v1p"] - w["v1n"]
         rst_fall = edge_times(t, w["rst"], vdd / 2, rising=False)

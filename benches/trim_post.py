@@ -16,8 +16,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np  # noqa: E402
 
-from meas import (MeasError, read_wrdata, edge_times, sample_at, pair_gain,  # noqa: E402
-                  trim_steps)
+from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
+                  pair_gain, trim_steps)
 
 VREF = 1.2
 NCODE = 64
@@ -25,14 +25,9 @@ NCYC = 2 + 2 * NCODE
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        dvdd = float(os.environ["SIGNOFF_DVDD"])
-    except (KeyError, ValueError):
-        print("trim_post: SIGNOFF_DVDD is not set", file=sys.stderr)
-        return 1
-    try:
-        w = read_wrdata(os.path.join(folder, "trim.txt"), ["clk", "v1p", "v1n"])
+        dvdd = run_env("dvdd")
+        w = read_wrdata(run_file("trim.txt"), ["clk", "v1p", "v1n"])
         falls = edge_times(w["t"], w["clk"], dvdd / 2, rising=False)
         if falls.size < NCYC:
             raise MeasError(f"{falls.size} cycles, the bench needs {NCYC}")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas import (MeasError, read_wrdata, sample_at, edge_times, bits_from_levels,
+from meas import (MeasError, read_wrdata, sample_at, edge_times, bits_from_levels, run_env, run_file,
                   bit_density, sinc2_estimate, sinc2_weights, sndr_db, offset_from_bits,
                   trim_steps, slope_per_cycle, pair_gain)
 
@@ -216,3 +216,22 @@ def test_settle_time_ringing_counts_to_its_last_exit_and_bad_window_fails():
         settle_time(t, v, 0.0, 2e-6, 1e-3)
     with pytest.raises(MeasError):
         settle_time(t, v, 0.0, 1e-6, 0.0)
+
+
+def test_run_env_values_in_order():
+    env = {"SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.2"}
+    assert run_env("vdd", env=env) == 3.3
+    assert run_env("vdd", "dvdd", env=env) == (3.3, 1.2)
+    assert run_env("dvdd", "vdd", env=env) == (1.2, 3.3)
+
+
+@pytest.mark.parametrize("env", [{}, {"SIGNOFF_VDD": ""}, {"SIGNOFF_VDD": "3.3V"},
+                                 {"SIGNOFF_VDD": "nan"}, {"SIGNOFF_VDD": "inf"}])
+def test_run_env_missing_or_garbled_fails(env):
+    with pytest.raises(MeasError):
+        run_env("vdd", env=env)
+
+
+def test_run_file_in_run_folder():
+    assert run_file("mod.txt", env={"SIGNOFF_DIR": "/r/x"}) == "/r/x/mod.txt"
+    assert run_file("mod.txt", env={}) == "./mod.txt"

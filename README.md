@@ -36,8 +36,8 @@ run that made it.
 
 | row (specification or project) | limit | tt | other corners (ss_hot / ss_cold / ff_cold) | source |
 |---|---|---|---|---|
-| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / not finished after 63 min when this table was written / not measured (ngspice stopped at 51.8 us) | schematic |
-| conversion_near_fs: -0.96 V DC | <= 3 mV | **not measured**: ngspice stopped at 108 us of 146 us (a scratch run of the same deck at reltol 5e-5 gave 2.58 mV) | tt only | schematic |
+| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / CI's run not recorded here (a scratch run with the power-up CMFB tie: 0.59 mV in 83 min) / not measured (ngspice stopped at 51.8 us) | schematic |
+| conversion_near_fs: -0.96 V DC | <= 3 mV | **2.58 mV** in a scratch run of the deck that the bench now generates (reltol 5e-5; at 1e-4 ngspice stopped at 108 us of 146 us in CI's run) | tt only | schematic |
 | supply_current (AVDD, while converting) | <= 170 uA | **91.1 uA** | tt only (93.5 uA at ss_hot) | schematic |
 | mean of v1 at +0.3 V (feedforward check, R2) | near 0 | 10.2 mV | 8.8 / - / - | schematic |
 | peak of either int1 output from 1.2 V | (swing 0.45-2.5 V per side) | 721 mV | 692 / - / - | schematic |
@@ -98,8 +98,8 @@ configuration in `signoff/`, and prints `signoff/pending`.
   estimated wire loads (plain capacitors named CW... in the subcircuits).
 - ngspice's devices are silent in transient: the benches carry no noise; noise figures will
   be estimates from .noise, and say so.
-- The transient benches use gear integration at reltol 1e-4, vntol 1e-8, gmin 1e-14, with
-  the step held to 2 ns, and a reference through 1 ohm ramped with AVDD; even so some runs
+- The transient benches use gear integration at reltol 1e-4 (mod_fs at 5e-5, int2_coef at 7e-5),
+  vntol 1e-8, gmin 1e-14, with the step held to 2 ns, and a reference through 1 ohm ramped with AVDD; even so some runs
   stop with 'timestep too small' (`docs/notes/sim-speed.md`), and those rows stand in
   `signoff/pending` as not measured.
 - The figures at the other corners (ss_hot, ss_cold, ff_cold) come from CI's whole

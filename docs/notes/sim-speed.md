@@ -14,6 +14,9 @@ folders, each 10-24 cycles):
    self-heating off; the second integrator's block deck stopped on that node. Fix: sw_et=1
    on every rhigh/rppd (the kit's self-heating network on; the heating is nil at these
    currents).
+   Correction (read later in the kit's r3_cmc.va): with sw_et=0 the model ties its thermal
+   node to ground with 1e6 S ("becomes singular without this"), so the node does not float;
+   the stop named that node without it being the cause (see 8). sw_et=1 stays: harmless.
 3. A 100 nF board capacitor behind the reference's 10 ohm made the same deck stop; 1 nF, or
    1 ohm, or no capacitor, ran. Fix: no board capacitor on the benches' reference.
 4. Still, the trim deck stopped at tt (10.75 us) and at ss_hot (10.27 us) with gear at 1e-4;
@@ -36,6 +39,32 @@ folders, each 10-24 cycles):
    generated mod_fs deck at reltol 5e-5 ran all 150 cycles in a scratch run (2.58 mV from
    -0.96 V), as did the ff_cold trim deck to past its stop: the next step is reltol 5e-5 in
    every transient bench, at about 20% more time. Open.
+8. Bisection with fast-failing copies of the planted fault's int2_coef deck (ff_cold; runs
+   in scratch folders; trap or gear at reltol 1e-3 stop within 0.5-15 us, so each variant
+   takes seconds): the stop is a Newton failure at every step size (it stays with the
+   truncation-error test switched off, trtol 1e6), and at the same instant with the KLU
+   solver as with Sparse, so not round-off. The node named is mostly the first free node of
+   the deck (vref; clk when vref is made a source node), not the seat of the trouble. It
+   stays with: the kit resistors' self-heating off or the resistors plain; cap_cmim's 55
+   mohm series resistor replaced by a short; any one block replaced by ideal sources
+   (clkgen, refgen, bias, the comparators); rshunt 1e12, cshunt 1e-17 to 1e-15, abstol
+   1e-10, itl4 100, pivtol or pivrel. int2 alone with ideal clocks, bias and levels runs
+   its 20 cycles; adding the two comparators makes it stop. Three bare StrongARM cores on
+   one input pair (bench square wave through 1 kohm and 1 pF) stop at trap 1e-3, 1.2 ns
+   into P2's rise as the tails turn on; one or two cores do not, and at gear 1e-4 none
+   does. So the stops are rare Newton failures of the kit's PSP devices in ordinary
+   switching, their chance growing with the number of devices, the cycles and the looser
+   tolerance; cshunt 1e-14 (10 fF on every node, devices' inner nodes too) ran through,
+   but it changes the circuit and is not used. With sw_et=0, the trim deck at ff_cold
+   still stopped (35.2 us), the startup deck at tt too (48.4 us).
+   The planted fault's int2_coef copy at ff_cold (stop at 3.9 us with reltol 1e-4) ran its
+   20 cycles at reltol 5e-5, but the product's deck then stopped at tt (3.9 us); at 7e-5
+   and at 4e-5 both decks ran at all four corners (scratch runs of `signoff sim`), so
+   int2_coef runs at 7e-5, and mod_fs at 5e-5 (item 7's run). ngspice is deterministic: the
+   same deck stops at the same instant run after run (the fault's copy stopped at 3.91233 us
+   in CI's run and again here), so a deck that ran once at a corner runs again. mod_dc at ss_cold (scratch run with the power-up CMFB tie of
+   cmfb-reset-startup.md, reltol 1e-4) ran its 150 cycles in 83 minutes (33 s a cycle),
+   with 0.59 mV. The cause inside the devices is not found. Open.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
 Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
