@@ -36,7 +36,7 @@ run that made it.
 
 | row (specification or project) | limit | tt | other corners (ss_hot / ss_cold / ff_cold) | source |
 |---|---|---|---|---|
-| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / CI's run not recorded here (a scratch run with the power-up CMFB tie: 0.59 mV in 83 min) / not measured (ngspice stopped at 51.8 us) | schematic |
+| conversion_dc: +0.3 V DC, \|sinc2 64 - input\| | <= 3 mV | **0.59 mV** | 0.59 / 0.59 (clean-clone .ci/run of a329785) / not measured (ngspice stopped at 51.8 us) | schematic |
 | conversion_near_fs: -0.96 V DC | <= 3 mV | **2.58 mV** (`.ci/run` on a clean clone of commit a329785, reltol 5e-5; at 1e-4 ngspice stopped at 108 us of 146 us) | tt only | schematic |
 | supply_current (AVDD, while converting) | <= 170 uA | **91.1 uA** | tt only (93.5 uA at ss_hot) | schematic |
 | mean of v1 at +0.3 V (feedforward check, R2) | near 0 | 10.2 mV | 8.8 / - / - | schematic |
