@@ -25,7 +25,8 @@ XLD P2 BSO 0 DVDD 0 lsdn
 CBS BSO 0 20f
 * rshunt: without it the operating point failed here (gmin and source stepping both); the
 * stacked nodes of the NOR gates sit between off devices
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 vntol=1e-8 rshunt=1e12 klu
+* no breakpoint hints: the step is held to 0.1 ns throughout, finer than any hint would make it
 .tran 0.1n {t0_ck+5*per_ck+20n}
 * ---- cycle 4: CLK (at lsup IN) rises at t_rise4, falls at t_fall4; P2 then P1 ----
 .param t_rise4={t0_ck+3*per_ck} t_fall4={t0_ck+3*per_ck+half_ck} t_rise5={t0_ck+4*per_ck}

@@ -46,7 +46,9 @@ BOY oy 0 V = u(v(y)-0.5*vdd)*u(v(yb)-0.5*vdd)
 * defined latch start: Y = 0 so that the first (+1 mV) decision flips it
 .ic v(y)=0 v(yb)={vdd}
 
-.options method=gear reltol=1e-4
+* KLU as in every transient (kit-notes, "Speed"); no breakpoint hints: P2 and P2D are bench
+* sources, so every phase edge is a breakpoint itself
+.options method=gear reltol=1e-4 vntol=1e-8 klu
 .tran 0.5n 7700n
 .save v(sp) v(sn) v(inp) v(inn) v(p2) v(p2d) v(y) v(yb) v(a) v(ab) v(b) v(bb) v(ov) v(oy) i(VAVDD)
 

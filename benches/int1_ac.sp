@@ -156,7 +156,9 @@ XLD outp outn up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb lo hi
 * a guide for the DC solutions (the servos' first iterations otherwise wander far enough
 * to stall ngspice's gmin and source stepping in some runs)
 .nodeset v(outp)=1.2 v(outn)=1.2 v(inp)=0.6 v(inn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(cmco)=0.75 v(cmcf)=0.75
-.options method=gear reltol=1e-4
+* KLU (kit-notes, "Speed") for the transient and the AC runs alike (it breaks only .noise);
+* no breakpoint hints: the phases are bench sources, so every phase edge is a breakpoint
+.options method=gear reltol=1e-4 vntol=1e-8 klu
 .control
 set num_threads=1
 * ---------------- transient: the clocked integrator, 16 cycles ----------------

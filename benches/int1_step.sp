@@ -61,7 +61,10 @@ XINT1 up un vref vcm th tl p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 + ib2 v2p v2n avdd 0 int2
 
-.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
+.options method=gear reltol=1e-4 vntol=1e-8 klu
+* breakpoint hints (the transistor clock generator's edges)
+.param tedge={0.5*tck}
+.include benches/hints.inc
 .tran 0.5n {4.2*tck}
 .meas tran iavdd_a avg i(VAVDD) from={1.5*tck} to={2.5*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'

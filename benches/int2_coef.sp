@@ -55,10 +55,10 @@ XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 * its load: the comparator input
 XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 
-* reltol 7e-5: at 1e-4 the planted fault's copy of this deck stopped at ff_cold with 'timestep
-* too small', at 5e-5 the product's deck at tt; at 7e-5 (and 4e-5) both ran at every corner
-* (docs/notes/sim-speed.md, item 8)
-.options method=gear reltol=7e-5 vntol=1e-8 gmin=1e-14
+.options method=gear reltol=1e-4 vntol=1e-8 klu
+* breakpoint hints (the transistor clock generator's edges)
+.param tedge={0.5*tck}
+.include benches/hints.inc
 .tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control

@@ -7,13 +7,15 @@
 * the logic pins come through real source resistances with 1 ns edges. RSTI holds both integrators for the first
 * 8 cycles, then the loop runs from reset with the input applied (architecture section 7).
 * Trim code 32 (TRIM5 = 1): +0.39 mV of trim, within half an LSB of none.
-* Each deck also sets .param ncyc, the cycles to run: 8 of reset, about 10 for the loop to
-* settle from reset, then the 2N - 1 bits of a sinc2 of length N (the post script's --n).
-* Integration: gear at reltol 1e-4, vntol 1e-8, gmin 1e-14, the internal step held to 2 ns
-* (looser settings stop with 'timestep too small', see docs/notes/sim-speed.md).
+* Each deck also sets .param ncyc, the cycles to run (the post script's --start, --n and
+* --span must fit in it).
+* Integration: gear at reltol 1e-4, vntol 1e-8, KLU, the internal step held to 2 ns, with the
+* breakpoint hints of benches/hints.inc (kit-notes, "Why ngspice stops" and "Speed";
+* docs/notes/sim-speed.md).
 * Figures: iavdd_ua (mean AVDD current from cycle 40 to the end, from this transient), and
-* from benches/mod_post.py: est_mv and err_mv (sinc2 of length N over the last 2N - 1 bits),
-* v1_mean_mv and v1_peak_side_mv (the feedforward's signature), density, cycles.
+* from benches/mod_post.py: est_mv and err_mv (incremental read-out, design review R9),
+* est_sinc2_mv beside it, v1_mean_mv (the feedforward's signature), v1's differential,
+* common-mode and per-side peaks (R14), density and the record's cycles.
 .param tck=976.5625n
 .param trst={8.25*tck}
 
@@ -50,6 +52,10 @@ CRDY rdy 0 5f
 
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
+.options method=gear reltol=1e-4 vntol=1e-8 klu
+* breakpoint hints (the transistor clock generator's edges)
+.param tedge={0.5*tck}
+.include benches/hints.inc
 .tran 2n {ncyc*tck}
 .meas tran iavdd_a avg i(VAVDD) from={40*tck} to={ncyc*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'

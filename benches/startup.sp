@@ -41,7 +41,10 @@ CRDY rdy 0 5f
 
 XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5 bs rdy modulator
 
-.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
+.options method=gear reltol=1e-4 vntol=1e-8 klu
+* breakpoint hints (the transistor clock generator's edges)
+.param tedge={0.5*tck}
+.include benches/hints.inc
 .tran 2n 70u
 .save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .control

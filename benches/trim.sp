@@ -68,7 +68,10 @@ XINT1 vcm vcm vref vcm th tl p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 XINT2 v1p v1n vcm vcm vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
 + ib2 v2p v2n avdd 0 int2
 
-.options method=gear reltol=1e-4 vntol=1e-8 gmin=1e-14
+.options method=gear reltol=1e-4 vntol=1e-8 klu
+* breakpoint hints (the transistor clock generator's edges)
+.param tedge={0.5*tck}
+.include benches/hints.inc
 .tran 2n {130.2*tck}
 .save v(clk) v(v1p) v(v1n)
 .control

@@ -11,9 +11,11 @@ from .spectrum import sndr_db
 from .offset import offset_from_bits, trim_steps, slope_per_cycle, pair_gain
 from .settle import settle_time
 from .run import run_env, run_file
+from .incremental import incremental_estimate, record_end
 
 __all__ = [
     "MeasError", "read_wrdata", "sample_at", "edge_times", "bits_from_levels",
     "bit_density", "sinc2_estimate", "sinc2_weights", "sndr_db", "offset_from_bits",
     "trim_steps", "slope_per_cycle", "pair_gain", "settle_time", "run_env", "run_file",
+    "incremental_estimate", "record_end",
 ]

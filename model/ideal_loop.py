@@ -25,17 +25,27 @@ A1, A2, B2 = 0.5, 0.2, 0.1
 VREF = 1.2
 
 
-def bits(u, n, a1=A1, a2=A2, b2=B2):
-    """n output bits (1 = +VREF) of the ideal loop for a constant input u (in VREF units)."""
+def record(u, n, a1=A1, a2=A2, b2=B2):
+    """n cycles of the ideal loop for a constant input u (in VREF units), from reset.
+
+    Returns (bits, v1): bits[k] = 1 for y[k] = +1, and v1[k] the first integrator's output
+    (in VREF units) after the cycle that used bit k."""
     v1 = v2 = 0.0
     y = 1.0
     out = np.empty(n, dtype=int)
+    v1s = np.empty(n)
     for k in range(n):
         v2 = v2 + a2 * v1 + b2 * (u - y)
         y = 1.0 if v2 >= 0 else -1.0
         v1 = v1 + a1 * (u - y)
         out[k] = 1 if y > 0 else 0
-    return out
+        v1s[k] = v1
+    return out, v1s
+
+
+def bits(u, n, a1=A1, a2=A2, b2=B2):
+    """n output bits (1 = +VREF) of the ideal loop for a constant input u (in VREF units)."""
+    return record(u, n, a1, a2, b2)[0]
 
 
 def worst_sinc2_error_mv(vins, n_sinc, starts=(10, 18, 30)):

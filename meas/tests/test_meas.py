@@ -5,7 +5,7 @@ import pytest
 
 from meas import (MeasError, read_wrdata, sample_at, edge_times, bits_from_levels, run_env, run_file,
                   bit_density, sinc2_estimate, sinc2_weights, sndr_db, offset_from_bits,
-                  trim_steps, slope_per_cycle, pair_gain)
+                  trim_steps, slope_per_cycle, pair_gain, incremental_estimate, record_end)
 
 VREF = 1.2
 
@@ -235,3 +235,76 @@ def test_run_env_missing_or_garbled_fails(env):
 def test_run_file_in_run_folder():
     assert run_file("mod.txt", env={"SIGNOFF_DIR": "/r/x"}) == "/r/x/mod.txt"
     assert run_file("mod.txt", env={}) == "./mod.txt"
+
+
+# ---- incremental read-out (design review R9) ----
+
+def ideal_record(vin, n):
+    """bits and v1 (V) of the plan's ideal second-order loop (model/ideal_loop.py)."""
+    from model.ideal_loop import record
+    bits, v1 = record(vin / VREF, n)
+    return bits, v1 * VREF
+
+
+def test_incremental_reads_a_known_2mv_error():
+    # the loop converts 0.302 V; against a 0.300 V input the read-out shows the 2 mV error
+    bits, v1 = ideal_record(0.302, 100)
+    for start, end in ((4, 68), (10, 90), (20, 84)):
+        est = incremental_estimate(bits, v1, 0.5, VREF, start, end)
+        assert abs((est - 0.300) - 2e-3) < 0.1e-3
+
+
+@pytest.mark.parametrize("vin", [0.3, -0.96, 0.0123])
+def test_incremental_exact_on_ideal_loop(vin):
+    bits, v1 = ideal_record(vin, 100)
+    assert incremental_estimate(bits, v1, 0.5, VREF, 12, 80) == pytest.approx(vin, abs=1e-9)
+
+
+def test_incremental_catches_wrong_a1_sign_and_factor_two():
+    bits, v1 = ideal_record(-0.96, 100)
+    # a record whose v1 moves by much over it, so that a1 matters
+    start = 12
+    end = max(range(start + 40, 100), key=lambda e: abs(v1[e] - v1[start]))
+    assert abs(v1[end] - v1[start]) > 0.1
+    right = incremental_estimate(bits, v1, 0.5, VREF, start, end)
+    for wrong in (-0.5, 0.25, 1.0):
+        assert abs(incremental_estimate(bits, v1, wrong, VREF, start, end) - right) > 1e-3
+
+
+def test_incremental_bit_sign():
+    # every bit swapped reads another input: the sign of the DAC matters
+    bits, v1 = ideal_record(0.3, 100)
+    swapped = incremental_estimate(1 - bits, v1, 0.5, VREF, 12, 80)
+    assert abs(swapped - 0.3) > 0.1
+
+
+@pytest.mark.parametrize("args", [
+    ([1, 0, 1], [0.0, 0.1], 0.5, VREF, 0, 1),            # unequal lengths
+    ([1, 0, 1], [0.0, np.nan, 0.1], 0.5, VREF, 0, 2),    # not finite
+    ([1, 2, 1], [0.0, 0.1, 0.2], 0.5, VREF, 0, 2),       # not a bit
+    ([1, 0, 1], [0.0, 0.1, 0.2], 0.0, VREF, 0, 2),       # no a1
+    ([1, 0, 1], [0.0, 0.1, 0.2], 0.5, VREF, 2, 2),       # empty record
+    ([1, 0, 1], [0.0, 0.1, 0.2], 0.5, VREF, 0, 3),       # past the end
+    ([], [], 0.5, VREF, 0, 1),                           # nothing
+])
+def test_incremental_garbled_fails(args):
+    with pytest.raises(MeasError):
+        incremental_estimate(*args)
+
+
+def test_record_end_nearest_in_both_orders():
+    v = np.array([0.0, 9, 9, 0.3, 0.1, 0.2, 9])
+    assert record_end(v, 0, 3, 5) == 4
+    w = np.array([0.0, 9, 9, 0.1, 0.3, 0.2, 9])
+    assert record_end(w, 0, 3, 5) == 3
+    # the window is cut at the record's end; equals give the earliest
+    assert record_end(np.array([0.0, 9, 0.2, 0.2]), 0, 2, 9) == 2
+
+
+def test_record_end_refuses_short_or_garbled():
+    with pytest.raises(MeasError):
+        record_end(np.zeros(10), 5, 5, 8)
+    with pytest.raises(MeasError):
+        record_end(np.array([0.0, np.inf, 0.0]), 0, 1, 2)
+    with pytest.raises(MeasError):
+        record_end(np.zeros(10), 0, 4, 2)

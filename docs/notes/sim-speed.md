@@ -65,6 +65,18 @@ folders, each 10-24 cycles):
    in CI's run and again here), so a deck that ran once at a corner runs again. mod_dc at ss_cold (scratch run with the power-up CMFB tie of
    cmfb-reset-startup.md, reltol 1e-4) ran its 150 cycles in 83 minutes (33 s a cycle),
    with 0.59 mV. The cause inside the devices is not found. Open.
+9. Cause found (kit-notes, "Why ngspice stops"): PSP103 as compiled for OSDI applies no Newton
+   voltage limiting; near a clock edge, where the transistor clock generator's delayed phases
+   switch while the step has grown back to 1-2 ns, an iterate can diverge and turn NaN, and
+   every smaller step is retried from it. gmin has no effect on these devices. Fix, in every
+   transient bench that runs the transistor clock generator: breakpoint hints
+   (`benches/hints.inc`: sources into 1 kohm each with corners 2, 4, 6, 8, 10 and 13 ns after
+   every CLK edge and every 20 ns before the first edge, so the step stays short where the
+   delayed phases switch), KLU, and one setting for all (gear, reltol 1e-4, vntol 1e-8, no
+   gmin); the per-deck reltol of items 7 and 8 (mod_fs 5e-5, int2_coef 7e-5) is gone. The
+   benches whose phases are bench sources (comp, int1_ac, int2_ac) or that run no clock
+   (bias_startup) get KLU and the same setting; clkgen's step is held to 0.1 ns throughout.
+   A stop is still a failed run, reported with its instant.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
 Speed: about 11 s per cycle of the whole modulator at tt (about 770 time points a cycle, most
