@@ -46,8 +46,10 @@ XL31 ib1c ib1c ml31 avdd3 sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4
 XL32 ib2c ib2c avdd3 avdd3 sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 CR3  rdy3 0 10f
 
-* KLU as in every transient (kit-notes, "Speed"); no breakpoint hints: no clock runs here
-.options method=gear reltol=1e-4 vntol=1e-8 klu
+* Sparse, not KLU: with KLU this 26 ms run of three small bias blocks had not finished after
+* 30 minutes at tt, against 23 s with Sparse (docs/notes/sim-speed.md, item 9). No breakpoint
+* hints: no clock runs here.
+.options method=gear reltol=1e-4 vntol=1e-8
 .tran 10n 26m 0 2u
 .save v(avdd1) v(rdy1) v(avdd2) v(rdy2) v(rdy3) i(VBA1) i(VA1) i(VM11) i(VM12) i(VM31)
 

@@ -75,7 +75,10 @@ folders, each 10-24 cycles):
    delayed phases switch), KLU, and one setting for all (gear, reltol 1e-4, vntol 1e-8, no
    gmin); the per-deck reltol of items 7 and 8 (mod_fs 5e-5, int2_coef 7e-5) is gone. The
    benches whose phases are bench sources (comp, int1_ac, int2_ac) or that run no clock
-   (bias_startup) get KLU and the same setting; clkgen's step is held to 0.1 ns throughout.
+   (bias_startup) get the same setting, and KLU, but for bias_startup: with KLU its 26 ms run
+   of three bias blocks had not finished in 30 minutes at tt (signoff's time-out), against
+   23 s with Sparse (scratch runs of the generated deck, each solver alone changed), so it
+   keeps Sparse. clkgen's step is held to 0.1 ns throughout.
    A stop is still a failed run, reported with its instant.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
