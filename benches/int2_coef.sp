@@ -59,6 +59,11 @@ XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 * breakpoint hints (the transistor clock generator's edges)
 .param tedge={0.5*tck}
 .include benches/hints.inc
+* and corners between those of VHINTC, a corner every 10 ns up to CLK's first edge: with the
+* shared hints alone this deck stopped at ss_cold with 'timestep too small' at 461.4 ns, in the
+* supply ramp (docs/notes/sim-speed.md, item 9)
+VHINTD hintd 0 PWL(0 0 10n 0 30n 1 50n 0 70n 1 90n 0 110n 1 130n 0 150n 1 170n 0 190n 1 210n 0 230n 1 250n 0 270n 1 290n 0 310n 1 330n 0 350n 1 370n 0 390n 1 410n 0 430n 1 450n 0 470n 1)
+RHINTD hintd 0 1k
 .tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control

@@ -79,6 +79,16 @@ folders, each 10-24 cycles):
    of three bias blocks had not finished in 30 minutes at tt (signoff's time-out), against
    23 s with Sparse (scratch runs of the generated deck, each solver alone changed), so it
    keeps Sparse. clkgen's step is held to 0.1 ns throughout.
+   Runs (CI's whole run on a clean clone of 2272c08): every transient finished at every
+   corner (mod_dc, trim and startup at ff_cold, startup at tt and ss_cold, mod_fs at reltol
+   1e-4, all of which had stopped), except int2_coef at ss_cold: 'timestep too small' at
+   461.4 ns, in the supply ramp before CLK's first edge, 1.4 ns after one of VHINTC's corners.
+   A fourth source in that deck alone puts a corner every 10 ns up to the first edge; its
+   generated deck and the planted fault's copy then ran their 20 cycles at all four corners
+   (scratch runs of `signoff sim`: b2 +0.0999 and -0.0999 or -0.1). Hints every 20 ns up to
+   1 us stopped at the same instant.
+   Speed with KLU and hints: mod_dc's 94 cycles took 19-20 minutes at every corner, ss_cold
+   as well (about 12 s a cycle); trim 18 minutes, startup 14 (run folders of that run).
    A stop is still a failed run, reported with its instant.
 Looser settings (reltol 1e-3 or 3e-4, either integration) still stop during the supply
 ramp, so all transient benches keep gear at 1e-4.
