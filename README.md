@@ -30,12 +30,12 @@ architecture plan; the faults found in its review and how each is shown: `docs/r
 
 ## Results
 
-Figures from CI's whole `signoff run` (`bash .ci/run`) on a clean clone of commit 2272c08,
-2026-12-23, 8 cores, on the schematic (every block as transistors, estimated wire loads), at
-the four locked corners: tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C),
-ss_cold (3.0 V, 1.08 V, -40 C), ff_cold (3.6 V, 1.32 V, -40 C). int2_coef at ss_cold is from
-scratch runs of `signoff sim` after its deck got more breakpoint hints (that CI run stopped it
-at 461 ns; `docs/notes/sim-speed.md`, item 9).
+Figures from CI's whole `signoff run` (`bash .ci/run`, exit 0, SIGNOFF OPEN) on a clean clone
+of commit 5e5f8f4, 2026-12-23, 8 cores, on the schematic (every block as transistors, estimated
+wire loads), at the four locked corners: tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_hot (3.0 V,
+1.08 V, 105 C), ss_cold (3.0 V, 1.08 V, -40 C), ff_cold (3.6 V, 1.32 V, -40 C). The figures
+that are not rows (peaks, the sinc2 estimate, currents at other corners) were read from its
+run folders.
 
 | row (specification or project) | limit | tt | ss_hot / ss_cold / ff_cold |
 |---|---|---|---|

@@ -85,7 +85,8 @@ folders, each 10-24 cycles):
    461.4 ns, in the supply ramp before CLK's first edge, 1.4 ns after one of VHINTC's corners.
    A fourth source in that deck alone puts a corner every 10 ns up to the first edge; its
    generated deck and the planted fault's copy then ran their 20 cycles at all four corners
-   (scratch runs of `signoff sim`: b2 +0.0999 and -0.0999 or -0.1). Hints every 20 ns up to
+   (scratch runs of `signoff sim`: b2 +0.0999 and -0.0999 or -0.1), and again in CI's whole
+   run on a clean clone of 5e5f8f4, where every transient finished. Hints every 20 ns up to
    1 us stopped at the same instant.
    Speed with KLU and hints: mod_dc's 94 cycles took 19-20 minutes at every corner, ss_cold
    as well (about 12 s a cycle); trim 18 minutes, startup 14 (run folders of that run).
