@@ -6,8 +6,9 @@ estimate made from its bitstream.
     y[n]    = sign(v2[n])              (in units of VREF)
 
 with a1 = 1/2, a2 = 1/5, b2 = a1 a2 = 1/10: STF = 1, NTF = (1 - z^-1)^2. No finite gain,
-noise or mismatch: this is the reference that the whole-modulator benches' sinc2 lengths
-were chosen against, not the behavioural model of the specification.
+noise or mismatch: it is the known answer of the incremental read-out's tests (record(), in
+meas/tests), and shows how far a sinc2 estimate errs on its own (main()); it is not the
+behavioural model of the specification.
 
     python3 model/ideal_loop.py      prints the worst sinc2 error at the benches' inputs
 """
