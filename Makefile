@@ -3,6 +3,10 @@
 #   make test     set up, then the measurement code's and the netlists' own tests
 #   make signoff  the whole sign-off (signoff run), minutes
 #   make sim BENCH=trim CORNER=tt   one bench at one corner while designing
+#   make layout   int1's layout (layout/int1.py): build/layout/{cmfb,ota1,int1_sc,int1}.gds and
+#                 docs/int1_layout.png; the configurations read the GDS, so the sign-off needs it
+#   make crossings  each block's shortest bench at the four crossings of crossings/crossings.toml
+#                   (outside CI; results in docs/crossings.md)
 SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -11,24 +15,36 @@ CONFIG := signoff/anchorzero.toml
 BENCH ?= mod_dc
 CORNER ?= tt
 
-.PHONY: main test signoff sim lock clean
+.PHONY: main test signoff sim lock clean crossings layout
+PDK_ROOT ?= /opt/pdk
+CROSS_BENCHES := ota1_ac ota1_swing int1_ac int2_ac int1_step int2_coef comp clkgen bias_startup trim_weights
+CROSS_CORNERS := x_ss_cold_wide,x_ff_hot_low,x_ss_bcs,x_ff_wcs
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-main: $(VENV)/.done
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+
+main: $(VENV)/.done layout
 	$(ACT) && signoff sim $(CONFIG) mod_dc --corner tt
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q meas/tests tests
 
-signoff: $(VENV)/.done
-	$(ACT) && signoff run $(CONFIG)
+signoff: $(VENV)/.done layout
+	$(ACT) && signoff run $(CONFIG) && signoff run signoff/int1.toml
 
-sim: $(VENV)/.done
+sim: $(VENV)/.done layout
 	$(ACT) && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+crossings: $(VENV)/.done layout
+	mkdir -p build
+	set -o pipefail; $(ACT) && signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	  --samples 0 -j 6 --out build/crossings 2>&1 | tee build/crossings.log
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

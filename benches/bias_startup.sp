@@ -47,7 +47,7 @@ XL32 ib2c ib2c avdd3 avdd3 sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=
 CR3  rdy3 0 10f
 
 * Sparse, not KLU: with KLU this 26 ms run of three small bias blocks had not finished after
-* 30 minutes at tt, against 23 s with Sparse (docs/notes/sim-speed.md, item 9). No breakpoint
+* 30 minutes at tt, against 23 s with Sparse (docs/notes/sim-speed.md, item 2). No breakpoint
 * hints: no clock runs here.
 .options method=gear reltol=1e-4 vntol=1e-8
 .tran 10n 26m 0 2u

@@ -8,7 +8,8 @@ int1_step: first integrator settling after the worst full-scale step (design rev
 * Figures (benches/step_post.py): settle_ns, from P2's rise in the step cycle to the last time
 * |v1 - v1_final| > 0.1% of the step, v1_final taken 1 ns before P2 falls (so the figure is
 * the settling within the phase, measured from P2's rise, which is earlier than P2D's);
-* step_v, the step itself. iavdd_ua: mean AVDD current of the whole bench before the step.
+* step_v, the step itself; cm_step_v, the outputs' common mode at P2's rise in the step cycle
+* (VCMO is 1.2 V). iavdd_ua: mean AVDD current of the whole bench before the step.
 .include ip/int1.sp
 .include ip/int2.sp
 .param tck=976.5625n
@@ -32,11 +33,17 @@ XLSCK clk ck ckb avdd 0 dvdd 0 lsup
 XCLK ck p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clkgen
 XBIAS vref ib1 ib2 rdya avdd 0 bias
 XREF vref vcm th tl 0 refgen
-* reset both integrators for 3 cycles, released a quarter cycle into cycle 3 (in P1, away
-* from CLK's edges; AVDD-level logic through 1 kohm, 1 ns edges)
-VRST rsts 0 PWL(0 {vdd} {3.25*tck} {vdd} {3.25*tck+1n} 0)
+* PU: the CMFBs' power-up tie (in the modulator not RDYA), high with AVDD's ramp and released
+* 0.1 us after it, in P1; the CM loops then run through the reset (design review R8)
+VPU pus 0 PWL(0 0 1u {vdd} 1.1u {vdd} 1.101u 0)
+RPU pus pu 1k
+* reset both integrators for 6 cycles, released a quarter cycle into cycle 6 (in P1, away
+* from CLK's edges; AVDD-level logic through 1 kohm, 1 ns edges). PU falls 0.1 us after the
+* supply ramp, so the CM loops run about five cycles in reset before the step, as they do
+* through each RSTI of the calibration, which comes long after RDY (design review R8)
+VRST rsts 0 PWL(0 {vdd} {6.25*tck} {vdd} {6.25*tck+1n} 0)
 RRST rsts rst 1k
-VRSTB rstbs 0 PWL(0 0 {3.25*tck} 0 {3.25*tck+1n} {vdd})
+VRSTB rstbs 0 PWL(0 0 {6.25*tck} 0 {6.25*tck+1n} {vdd})
 RRSTB rstbs rstb 1k
 * trim code 32
 VT5 t5 0 {vdd}
@@ -55,18 +62,18 @@ VT4B t4b 0 {vdd}
 VCI cinp 0 1.15
 VCN cinn 0 1.25
 XCMP cinp cinn p2 p2d y yb a ab b bb avdd 0 comp
-XINT1 up un vref vcm th tl p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
+XINT1 up un vref vcm th tl p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb pu
 + t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b ib1 v1p v1n avdd 0 int1
 * the next stage as load
-XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
+XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb pu
 + ib2 v2p v2n avdd 0 int2
 
 .options method=gear reltol=1e-4 vntol=1e-8 klu
 * breakpoint hints (the transistor clock generator's edges)
 .param tedge={0.5*tck}
 .include benches/hints.inc
-.tran 0.5n {4.2*tck}
-.meas tran iavdd_a avg i(VAVDD) from={1.5*tck} to={2.5*tck}
+.tran 0.5n {7.2*tck}
+.meas tran iavdd_a avg i(VAVDD) from={4.5*tck} to={5.5*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'
 .save v(p2) v(rst) v(v1p) v(v1n) i(VAVDD)
 .control

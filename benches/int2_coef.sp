@@ -26,6 +26,10 @@ XLSCK clk ck ckb avdd 0 dvdd 0 lsup
 XCLK ck p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clkgen
 XBIAS vref ib1 ib2 rdya avdd 0 bias
 XREF vref vcm th tl 0 refgen
+* PU: the CMFBs' power-up tie (in the modulator not RDYA), high with AVDD's ramp and released
+* 0.1 us after it, in P1; the CM loops then run through the reset (design review R8)
+VPU pus 0 PWL(0 0 1u {vdd} 1.1u {vdd} 1.101u 0)
+RPU pus pu 1k
 * reset from a quarter cycle before each window to the P2 of its cycle 1 (int2 holds in P2):
 * no source edge falls on a CLK edge (coincident breakpoints stop ngspice)
 VRST rst 0 PULSE(0 {vdd} {0.25*tck} 1n 1n {1.5*tck-1n} {10*tck})
@@ -50,7 +54,7 @@ RCN cns cinn 1k
 CCI cinp 0 1p
 CCN cinn 0 1p
 XCMP cinp cinn p2 p2d y yb a ab b bb avdd 0 comp
-XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb
+XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb rst rstb pu
 + ib2 v2p v2n avdd 0 int2
 * its load: the comparator input
 XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
@@ -59,11 +63,6 @@ XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 * breakpoint hints (the transistor clock generator's edges)
 .param tedge={0.5*tck}
 .include benches/hints.inc
-* and corners between those of VHINTC, a corner every 10 ns up to CLK's first edge: with the
-* shared hints alone this deck stopped at ss_cold with 'timestep too small' at 461.4 ns, in the
-* supply ramp (docs/notes/sim-speed.md, item 9)
-VHINTD hintd 0 PWL(0 0 10n 0 30n 1 50n 0 70n 1 90n 0 110n 1 130n 0 150n 1 170n 0 190n 1 210n 0 230n 1 250n 0 270n 1 290n 0 310n 1 330n 0 350n 1 370n 0 390n 1 410n 0 430n 1 450n 0 470n 1)
-RHINTD hintd 0 1k
 .tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control

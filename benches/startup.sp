@@ -3,10 +3,16 @@ startup: self-biased start-up of the whole modulator from an AVDD ramp
 * inputs ramping with it (VREF held up before AVDD stops ngspice, docs/notes/sim-speed.md); CAL and RSTI are held high, as the calibration logic holds them until RDY.
 * Figures (benches/startup_post.py), all from the instant AVDD reaches 90% of {vdd}:
 *   t_rdy_us    RDY (DVDD level) rises
-*   t_bias_us   the OTA1 bias line (IB1 pin) stays within 5 mV of its final value
-*   t_int1_us, t_int2_us   each integrator's output common mode stays within 10 mV of final
+*   t_bias_us   the OTA1 bias line (IB1 pin) stays within 5 mV of its final sample
+*   t_int1_us, t_int2_us   each integrator's output common mode stays within 10 mV of its
+*               final sample
 *   t_ready_us  the latest of the four (the start-up row)
-* Final values are those at the end of the 70 us run.
+* IB1 and the common modes are sampled once a cycle, 10 ns before CLK rises (their ripple
+* within a cycle is the switching, not the start-up); the final samples are the run's last,
+* and each figure must hold for 10 cycles before the run's end or the post script fails.
+* The run ends at 32 us, 23 us after AVDD's 90%: it shows figures up to 13 us (10 cycles of
+* hold after them), and a slower start fails the post script rather than passing. Runs of this
+* deck to 40 us (schematic, 2026-12-24): 7.08-7.49 us at the four corners.
 .include ip/int1.sp
 .include ip/int2.sp
 .include ip/modulator.sp
@@ -45,12 +51,12 @@ XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5
 * breakpoint hints (the transistor clock generator's edges)
 .param tedge={0.5*tck}
 .include benches/hints.inc
-.tran 2n 70u
-.save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.tran 2n 32u
+.save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(clk)
 .control
 set num_threads=1
 run
-wrdata startup.txt v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata startup.txt v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(clk)
 quit
 .endc
 .end

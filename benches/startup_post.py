@@ -1,10 +1,19 @@
 """Start-up figures from the startup bench's wrdata file.
 
 Reads $SIGNOFF_DIR/startup.txt (wrdata startup.txt v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p)
-v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)) and prints, from the instant AVDD reaches 90% of its
-final value: t_rdy_us (RDY's last rise through DVDD/2), t_bias_us (the IB1 pin within 5 mV
-of its final value for good), t_int1_us and t_int2_us (each integrator's output common mode
-within 10 mV of its final value for good), t_ready_us (the latest of these).
+v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(clk)) and prints, from the instant AVDD reaches 90% of
+its final value: t_rdy_us (RDY's last rise through DVDD/2), t_bias_us (the IB1 pin within
+5 mV of its final value for good), t_int1_us and t_int2_us (each integrator's output common
+mode within 10 mV of its final value for good), t_ready_us (the latest of these).
+
+The IB1 pin and the common modes are sampled once a cycle, 10 ns before each rise of CLK
+(the end of P1): a switched-capacitor CMFB moves the outputs' common mode by tens of mV within
+each cycle (refresh charge, switch injection), and the switching OTA kicks the IB1 gate line
+by about 8 mV peak to peak (startup at tt), so a band on every time point would measure that
+ripple, not the settling. The final values are the last such samples; the settling instant
+is interpolated between the samples, and each must then hold for HOLD_CYCLES samples before
+the run's end, or the script fails (a run too short to show settling is not a figure).
+CM_SAMPLE_LEAD is that 10 ns.
 """
 
 import os
@@ -12,14 +21,18 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, settle_time)  # noqa: E402
+from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
+                  sampled_settle)
+
+CM_SAMPLE_LEAD = 10e-9
+HOLD_CYCLES = 10
 
 
 def main():
     try:
         vdd, dvdd = run_env("vdd", "dvdd")
         w = read_wrdata(run_file("startup.txt"),
-                        ["avdd", "rdy", "ib1", "v1p", "v1n", "v2p", "v2n"])
+                        ["avdd", "rdy", "ib1", "v1p", "v1n", "v2p", "v2n", "clk"])
         t = w["t"]
         up = edge_times(t, w["avdd"], 0.9 * vdd, rising=True)
         if up.size == 0:
@@ -30,10 +43,14 @@ def main():
         if rdy_up.size == 0 or (rdy_dn.size and rdy_dn[-1] > rdy_up[-1]):
             raise MeasError("RDY is not high at the end")
         t_rdy = max(rdy_up[-1] - t90, 0.0)
-        tend = t[-1]
-        t_bias = settle_time(t, w["ib1"], t90, tend, 5e-3)
-        t_i1 = settle_time(t, (w["v1p"] + w["v1n"]) / 2, t90, tend, 10e-3)
-        t_i2 = settle_time(t, (w["v2p"] + w["v2n"]) / 2, t90, tend, 10e-3)
+        ts = edge_times(t, w["clk"], dvdd / 2, rising=True) - CM_SAMPLE_LEAD
+        ts = ts[ts > t90]
+        ib1 = sample_at(t, w["ib1"], ts)
+        cm1 = sample_at(t, (w["v1p"] + w["v1n"]) / 2, ts)
+        cm2 = sample_at(t, (w["v2p"] + w["v2n"]) / 2, ts)
+        t_bias = sampled_settle(ts, ib1, t90, 5e-3, HOLD_CYCLES)
+        t_i1 = sampled_settle(ts, cm1, t90, 10e-3, HOLD_CYCLES)
+        t_i2 = sampled_settle(ts, cm2, t90, 10e-3, HOLD_CYCLES)
     except MeasError as exc:
         print(f"startup_post: {exc}", file=sys.stderr)
         return 1

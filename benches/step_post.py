@@ -5,6 +5,8 @@ rise of P2 after RST falls (the step cycle) and the following fall of P2, and pr
   step_v      v1 (differential) 1 ns before P2 falls minus v1 at P2's rise
   settle_ns   time from P2's rise until v1 stays within 0.1% of the step of its value
               1 ns before P2 falls
+  cm_step_v   the outputs' common mode (v1p + v1n)/2 at P2's rise in the step cycle, after
+              the reset (design review R8: the CM loop runs during reset; VCMO is 1.2 V)
 """
 
 import os
@@ -42,11 +44,13 @@ def main():
         if abs(step) < 0.1:
             raise MeasError(f"step of {step:.4f} V: no full-scale step happened")
         ts = settle_time(t, v1, t0, tf, 1e-3 * abs(step))
+        cm0 = sample_at(t, (w["v1p"] + w["v1n"]) / 2, [t0])[0]
     except MeasError as exc:
         print(f"step_post: {exc}", file=sys.stderr)
         return 1
     print(f"step_v = {step:.4f}")
     print(f"settle_ns = {ts * 1e9:.2f}")
+    print(f"cm_step_v = {cm0:.4f}")
     return 0
 
 

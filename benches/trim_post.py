@@ -1,12 +1,14 @@
 """Trim DAC figures from the trim bench's wrdata file.
 
 Reads $SIGNOFF_DIR/trim.txt (wrdata trim.txt v(clk) v(v1p) v(v1n)). The deck resets in
-cycles 0-1, then runs code c in cycles 2 + 2c and 3 + 2c (c = 0..63) with the DAC alternating
-(Y = 1 in even cycles). v1 is sampled at every fall of CLK, the end of each cycle's P2:
-v[j] at the end of cycle j. a1 comes from the alternating steps of the whole record
-(meas.pair_gain; the step into cycle 2 has Y = 1), and per code u_eq = (v[3+2c] - v[1+2c]) /
-(2 a1): over a pair the DAC cancels. Prints step_min_mv, step_max_mv, monotonic
-(meas.trim_steps), lsb_mv (mean step), u0_mv, u63_mv, a1, polarity.
+cycles 0-1, lets the output common mode settle in cycles 2-21 (code 0), then holds code k
+(k = 0..63) for cycles 22 + 2k (Y = 1) and 23 + 2k (Y = 0). v1 is sampled just before each
+CLK fall (0.01 of a cycle before: the end of each P2), v[j] at the end of cycle j; cycle j
+moves it by v[j] - v[j - 1]. meas.trim_from_pairs takes a1 from code 0's two cycles and each
+code's input-referred offset from its second cycle (the codes' second cycles share the DAC,
+and their code lines changed a cycle before). Prints step_min_mv, step_max_mv, monotonic
+(meas.trim_steps), lsb_mv (mean step), u0_mv, u63_mv (each with the circuit's own offset),
+a1, polarity.
 """
 
 import os
@@ -17,11 +19,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
-                  pair_gain, trim_steps)
+                  trim_from_pairs, trim_steps)
 
 VREF = 1.2
 NCODE = 64
-NCYC = 2 + 2 * NCODE
+FIRST = 22           # code 0's first cycle: 2 reset and 20 settling cycles before it
+T_END = -0.01        # sampling instant, in cycles from CLK's fall
+TCK = 976.5625e-9
 
 
 def main():
@@ -29,12 +33,14 @@ def main():
         dvdd = run_env("dvdd")
         w = read_wrdata(run_file("trim.txt"), ["clk", "v1p", "v1n"])
         falls = edge_times(w["t"], w["clk"], dvdd / 2, rising=False)
-        if falls.size < NCYC:
-            raise MeasError(f"{falls.size} cycles, the bench needs {NCYC}")
-        v = sample_at(w["t"], w["v1p"], falls[:NCYC]) - sample_at(w["t"], w["v1n"], falls[:NCYC])
-        # the step into cycle 2 (from v[1]) has Y = 1: the DAC subtracts VREF
-        a1 = pair_gain(v[1:], +1, VREF)
-        u = (v[3::2] - v[1:-1:2]) / (2.0 * a1)
+        # falls[j] ends cycle j; the codes need the ends of cycles FIRST - 1 .. FIRST + 127
+        last = FIRST + 2 * NCODE - 1
+        if falls.size < last + 1:
+            raise MeasError(f"{falls.size} CLK falls, the bench needs {last + 1}")
+        t = falls[FIRST - 1:last + 1] + T_END * TCK
+        v = sample_at(w["t"], w["v1p"], t) - sample_at(w["t"], w["v1n"], t)
+        moves = np.diff(v)                      # moves[2k], moves[2k + 1]: code k's cycles
+        u, a1 = trim_from_pairs(moves[0::2], moves[1::2], VREF)
         _, smin, smax, mono = trim_steps(u)
     except MeasError as exc:
         print(f"trim_post: {exc}", file=sys.stderr)

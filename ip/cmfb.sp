@@ -1,12 +1,13 @@
 * cmfb: switched-capacitor common-mode feedback, one for ota1 and one for ota2 (same sizes).
-* Ports: OUTP OUTN VCMO VBCM CMC PA PAB PB PBB RST AVDD AVSS (docs/blocks.md)
+* Ports: OUTP OUTN VCMO VBCM CMC PA PAB PB PBB PU AVDD AVSS (docs/blocks.md)
 *   Sensing caps CCP, CCN stay between each output and CMC. Refresh caps CRP, CRN sample
 *   VCMO - VBCM in PA and sit beside the sensing caps (output to CMC) in PB. In steady state
 *   CMC = VBCM + (Vout_cm - VCMO). No static current.
 *   PA/PAB and PB/PBB are non-overlapping phases at AVDD level with their complements.
-*   RST (the integrators' reset, AVDD level) ties CMC to VBCM: CMC has no DC path of its
-*   own (only capacitors and switches), so without it the power-up and reset state of the
-*   loop was undefined, and ngspice's operating point failed on the floating node.
+*   PU (AVDD level, high from power-up until the bias block's RDY) ties CMC to VBCM: CMC has
+*   no DC path of its own (only capacitors and switches), so without it the power-up state of
+*   the loop was undefined. It is not the integrators' reset: tied during every RSTI, the
+*   common mode ran open-loop and started each window off VCMO (design review R8).
 * Caps: 2 x 40 fF sensing + 2 x 30 fF refresh = 140 fF per cmfb (cap_cmim, 1.5 fF/um^2 +
 *   40 aF/um edge). Cr/Cc = 0.75: the CM error is refreshed within a few cycles.
 * Switches: transmission gates on the output side and on VCMO (1.2 V, outputs 0.6-1.8 V);
@@ -16,7 +17,7 @@
 *   1.229 V in PA (ota1); the step at PB's fall is the CMC switches' charge injection, about
 *   6 mV on CMC with the dummies (13 mV without), which the CM loop turns into about
 *   q/(2 Cc) at the outputs.
-.subckt cmfb OUTP OUTN VCMO VBCM CMC PA PAB PB PBB RST AVDD AVSS
+.subckt cmfb OUTP OUTN VCMO VBCM CMC PA PAB PB PBB PU AVDD AVSS
 * sensing caps, 40 fF each
 XCCP OUTP CMC cap_cmim w=5.11u l=5.11u
 XCCN OUTN CMC cap_cmim w=5.11u l=5.11u
@@ -41,7 +42,7 @@ XS8 RNB PB CMC AVSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=
 * back the channel charge that XS7/XS8 release onto CMC at PB's fall
 XD7 CMC PBB CMC AVSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD8 CMC PBB CMC AVSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* reset: CMC to VBCM while RST is high (0.7-0.9 V levels: NMOS; minimum size, it only has to
+* power-up tie: CMC to VBCM while PU is high (0.7-0.9 V levels: NMOS; minimum size, it only has to
 * set ~0.1 pF within a cycle)
-XS9 CMC RST VBCM AVSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS9 CMC PU VBCM AVSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends cmfb

@@ -15,6 +15,9 @@
 * OTA1: OUTP - OUTN = +A (INP - INN), so the P side's summing node is the OTA's INN input
 * (SUMN) and Ci1 P runs from SUMN to OUTP; likewise SUMP and OUTN.
 * RST (up-shifted RSTI) shorts each Ci1 through a transmission gate.
+* PU (AVDD level, high from power-up until RDY) ties the CMFB's CMC to VBCM; during RST the
+* CMFB keeps running, so each reset ends with the output common mode held by its loop
+* (design review R8).
 * CMFB: refresh caps sample VCMO - VBCM in P2 and sit on the outputs in P1, where OTA1 only
 * holds; VCMO = VREF = 1.2 V.
 *
@@ -23,13 +26,14 @@
 * Ci1 = 8 units = 2.16 pF per side (a1 = 1/2 as a ratio of equal units).
 * Switches: input and VREF switches are transmission gates (the levels reach 1.2 V, where an
 * NMOS gated at 3.0 V keeps little overdrive cold); AVSS and VCM switches NMOS.
-* Widths: Cs1 (1.08 pF + 0.31 pF trim on the top plate) must settle in < 100 ns of each ~450 ns
+* Widths: Cs1 (1.08 pF + 0.39 pF trim on the top plate) must settle in < 100 ns of each ~450 ns
 * phase to far below 0.1%: W = 4u NMOS (~1 kohm at 3.0 V) gives tau ~ 1.4 ns.
-* Estimated wire loads: 20 fF per summing node, 30 fF per output, 10 fF per top plate, 10 fF
-* per bottom plate (plain C, estimates).
+* Wire loads: int1_sc is drawn (layout/int1.py); its wiring capacitance comes from the extracted
+* netlist, so the estimated wire loads (20 fF per summing node, 30 fF per output, 10 fF per top
+* and bottom plate) are no longer in this schematic (ideal capacitors fail LVS).
 
-* int1_sc is the switched-capacitor network alone (switches, Cs1, Ci1, trim array, wire
-* loads) with the OTA's summing nodes SUMP (OTA1 INP) and SUMN (OTA1 INN) as ports, so that
+* int1_sc is the switched-capacitor network alone (switches, Cs1, Ci1, trim array) with
+* the OTA's summing nodes SUMP (OTA1 INP) and SUMN (OTA1 INN) as ports, so that
 * a stability bench can break the loop between it and the OTA; int1 joins it to OTA1 and
 * the CMFB.
 .subckt int1_sc UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
@@ -92,22 +96,13 @@ XMRSNP SUMP RSTB OUTN AVDD sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u 
 * ---------------- trim array on Cs1's top plates ----------------
 XTRIM TOPP TOPN VCM TH TL P1D P2D T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B AVSS trimdac
 
-* ---------------- estimated wire loads ----------------
-CWSP SUMP AVSS 20f
-CWSN SUMN AVSS 20f
-CWOP OUTP AVSS 30f
-CWON OUTN AVSS 30f
-CWTP TOPP AVSS 10f
-CWTN TOPN AVSS 10f
-CWBP BOTP AVSS 10f
-CWBN BOTN AVSS 10f
 .ends int1_sc
 
-.subckt int1 UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
+.subckt int1 UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB PU
 + T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B IB OUTP OUTN AVDD AVSS
 XSC UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
 + T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B SUMP SUMN OUTP OUTN AVDD AVSS int1_sc
 * OTA1 and its CMFB (refresh caps sample in P2, sit on the outputs in P1)
 XOTA SUMP SUMN OUTP OUTN CMC VBCM IB AVDD AVSS ota1
-XCMFB OUTP OUTN VREF VBCM CMC P2 P2B P1 P1B RST AVDD AVSS cmfb
+XCMFB OUTP OUTN VREF VBCM CMC P2 P2B P1 P1B PU AVDD AVSS cmfb
 .ends int1

@@ -108,11 +108,12 @@ CWBFP BFP AVSS 5f
 CWBFN BFN AVSS 5f
 .ends int2_sc
 
-.subckt int2 V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
+.subckt int2 V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB PU
 + IB OUTP OUTN AVDD AVSS
 XSC V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
 + SUM2P SUM2N OUTP OUTN AVDD AVSS int2_sc
-* OTA2 and its CMFB (refresh caps sample in P1, sit on the outputs in P2, where OTA2 holds)
+* OTA2 and its CMFB (refresh caps sample in P1, sit on the outputs in P2, where OTA2 holds);
+* PU ties its CMC to VBCM from power-up until RDY only, as in int1 (design review R8)
 XOTA SUM2P SUM2N OUTP OUTN CMC VBCM IB AVDD AVSS ota2
-XCMFB OUTP OUTN VREF VBCM CMC P1 P1B P2 P2B RST AVDD AVSS cmfb
+XCMFB OUTP OUTN VREF VBCM CMC P1 P1B P2 P2B PU AVDD AVSS cmfb
 .ends int2

@@ -34,6 +34,10 @@ XCLK CK P1 P1B P1D P1DB P2 P2B P2D P2DB AVDD AVSS clkgen
 * ---- bias, ready flag, and the reference levels ----
 XBIAS VREF IB1 IB2 RDYA AVDD AVSS bias
 XREF  VREF VCM TH TL AVSS refgen
+* PU = not RDYA: ties the CMFBs' CMC nodes to VBCM from power-up until RDY only, so that both
+* CM loops run through every RSTI (design review R8); minimum inverter, it drives two gates
+XPUN PU RDYA AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPUP PU RDYA AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- input selection: CAL = 0 passes INP/INN, CAL = 1 puts VCM on both integrators' inputs ----
 * Transmission gate N 8u / P 16u: in series with int1's sampling switch, it adds ~250 ohm to
@@ -46,9 +50,9 @@ XMCP  VCM CALA  UP AVSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=
 XMCN  VCM CALA  UN AVSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- the two integrators ----
-XINT1 UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
+XINT1 UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB PU
 + T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B IB1 V1P V1N AVDD AVSS int1
-XINT2 V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB
+XINT2 V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB PU
 + IB2 V2P V2N AVDD AVSS int2
 
 * ---- comparator, SR latch and reference switch drivers ----

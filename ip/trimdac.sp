@@ -12,22 +12,31 @@
 * top plate is on VCM - V_bottom while it is on the summing node)), bit k adds to v1 per
 * cycle (2^k Cu/Ci1) x (TH - TL) x (+1 if Tk else -1), the same as an input of
 *   u_k = (2^k Cu / Cs1) x (TH - TL) x (2 Tk - 1).
-* Summed over the bits: u_trim = (c - 31.5) x LSB, LSB = 2 Cu (TH - TL) / Cs1 = (Cu/Cs1) VREF/7,
+* Summed over the bits: u_trim = (c - 31.5) x LSB, LSB = 2 Cu (TH - TL) / Cs1 = (Cu/Cs1) VREF 4/35,
 * for code c = sum Tk 2^k: the fixed half unit is built in, and a higher code adds a more
 * positive input.
-* Cu = 1.75u x 1.75u cap_cmim = 4.87 fF (1.5 fF/um^2 + 40 aF/um edge); Cs1 = 4 x 269.9 fF
-* = 1080 fF: LSB = 0.774 mV from the ratios (the trim bench measured 0.773 mV mean at tt),
-* near the low end of the 0.7-0.9 mV row. Array per side 63 Cu = 0.31 pF (<= 0.4 pF).
+* Cu = 1.97u x 1.97u cap_cmim = 6.14 fF (1.5 fF/um^2 + 40 aF/um edge); Cs1 = 4 x 269.9 fF
+* = 1080 fF; TH - TL = VREF x 2/35 = 68.6 mV (refgen.sp): LSB = 0.780 mV from the ratios on
+* the schematic, about 0.81 mV with the drawn int1_sc's plate wiring (about 0.34 fF more on
+* each unit), the middle of the 0.7-0.9 mV row (design review R11). Array per side
+* 63 Cu = 0.387 pF (<= 0.4 pF, architecture section 2).
+* Why this unit: the steps' spread under mismatch is set by the unit's area. The kit gives a
+* cap_cmim 1 %um / sqrt(W L) (sigma), 0.51 % for this unit; the mid-code step (31 -> 32) is
+* bit 5's 32 units against bits 0-4's 31, so one side's step spreads sqrt(63) x 0.51 % = 4.0 %
+* and the differential step (the mean of the P and N arrays) 2.85 %. For a fixed array
+* area that figure is fixed: the unit is the largest that keeps the array within its 0.4 pF,
+* so TH - TL is the smaller (68.6 mV, from 85.7 mV with the 4.87 fF unit of 1.75u).
 *
 * The switch pair P2D-then-code (two NMOS in series) steers each bit without logic gates:
 * node xk_P follows TH or TL by the code at all times, and the P2D switch connects it.
 * All switches pass 0.55-0.65 V with the gate at AVDD: NMOS alone is enough.
-* Switch widths: 1u for bits 0-3 (<= 39 fF, tau < 0.2 ns), 2u for bits 4-5 (78 and 156 fF).
-* Estimated wire loads: 2 fF on every bottom-plate node (short local wire).
+* Switch widths: 1u for bits 0-3 (<= 49 fF, tau < 0.2 ns), 2u for bits 4-5 (98 and 196 fF).
+* Wire loads: the array is drawn inside int1_sc (layout/int1.py), whose extracted netlist carries
+* them; the estimates (2-3 fF a bottom plate, 1 fF a switch node) are gone (ideal C fails LVS).
 
 * unit cells: one Cu, and binary groups built from two of the group below (no m=)
 .subckt trimdac_u1 TOP BOT
-XC1 TOP BOT cap_cmim w=1.75u l=1.75u
+XC1 TOP BOT cap_cmim w=1.97u l=1.97u
 .ends trimdac_u1
 .subckt trimdac_u2 TOP BOT
 X1 TOP BOT trimdac_u1
@@ -57,19 +66,13 @@ XM1 BOT P1D VCM AVSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM2 BOT P2D X   AVSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3 X   T   HI  AVSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 X   TB  LO  AVSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* estimated wire loads
-CW1 BOT AVSS 2f
-CW2 X AVSS 1f
 .ends trimdac_sw1
-* large switch (bits 4-5): W = 2u so the 156 fF MSB still settles in well under 1 ns
+* large switch (bits 4-5): W = 2u so the 196 fF MSB still settles in well under 1 ns
 .subckt trimdac_sw2 BOT VCM HI LO T TB P1D P2D AVSS
 XM1 BOT P1D VCM AVSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2 BOT P2D X   AVSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3 X   T   HI  AVSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 X   TB  LO  AVSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* estimated wire loads
-CW1 BOT AVSS 3f
-CW2 X AVSS 1f
 .ends trimdac_sw2
 
 .subckt trimdac TOPP TOPN VCM TH TL P1D P2D T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B AVSS

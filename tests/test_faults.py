@@ -20,15 +20,24 @@ def test_patch_says_so_first(patch):
     assert "deliberate test bug" in first
 
 
+PARTS = ("ip", "layout")  # the folders that planted faults patch
+
+
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
 def test_patch_applies_to_a_copy_and_changes_it(patch, tmp_path):
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "ip", copy / "ip")
-    before = {p.name: p.read_text() for p in (copy / "ip").glob("*.sp")}
+    for part in PARTS:
+        shutil.copytree(ROOT / part, copy / part)
+
+    def sources():
+        return {p.relative_to(copy).as_posix(): p.read_text() for part in PARTS
+                for p in sorted((copy / part).iterdir()) if p.suffix in (".sp", ".py")}
+
+    before = sources()
     run = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    after = {p.name: p.read_text() for p in (copy / "ip").glob("*.sp")}
-    assert before != after
+    assert sources() != before
     # the product itself is untouched
-    assert (ROOT / "ip" / "int1.sp").read_text() == before["int1.sp"]
+    for name, text in before.items():
+        assert (ROOT / name).read_text() == text

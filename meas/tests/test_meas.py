@@ -218,6 +218,37 @@ def test_settle_time_ringing_counts_to_its_last_exit_and_bad_window_fails():
         settle_time(t, v, 0.0, 1e-6, 0.0)
 
 
+def test_sampled_settle_known_cycles_and_offset():
+    from meas import sampled_settle
+    tck = 1e-6
+    ts = 0.5e-6 + tck * np.arange(60)
+    # a common mode that relaxes by half a cycle: error 0.16 V * 0.5^k, within 10 mV once
+    # 0.16 * 0.5^k <= 0.01, i.e. from k = 4 (0.01 exactly), so just after k = 3 (0.02)
+    v = 1.2 - 0.16 * 0.5 ** np.arange(60)
+    t = sampled_settle(ts, v, 0.0, 0.0101, 10)
+    assert ts[3] - 0 < t < ts[4]
+    # counted from t_from: the same instant, less t_from; samples before t_from are ignored
+    t2 = sampled_settle(ts, v, 2.0e-6, 0.0101, 10)
+    assert t2 == pytest.approx(t - 2.0e-6)
+    # a step down instead of up gives the same figure (sign)
+    assert sampled_settle(ts, 2.4 - v, 0.0, 0.0101, 10) == pytest.approx(t)
+
+
+def test_sampled_settle_refuses_unsettled_end_and_garbled():
+    from meas import sampled_settle
+    ts = np.arange(40) * 1e-6
+    v = np.where(np.arange(40) < 35, 1.0, 1.2)   # moves 5 samples before the end
+    with pytest.raises(MeasError):
+        sampled_settle(ts, v, 0.0, 0.01, 10)
+    assert sampled_settle(ts, v, 0.0, 0.01, 4) == pytest.approx(ts[34] + 1e-6 * 0.95, abs=1e-7)
+    with pytest.raises(MeasError):
+        sampled_settle(ts, v[:-1], 0.0, 0.01, 4)
+    with pytest.raises(MeasError):
+        sampled_settle(ts, np.where(np.arange(40) == 7, np.nan, v), 0.0, 0.01, 4)
+    with pytest.raises(MeasError):
+        sampled_settle(ts[::-1], v, 0.0, 0.01, 4)
+
+
 def test_run_env_values_in_order():
     env = {"SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.2"}
     assert run_env("vdd", env=env) == 3.3

@@ -15,5 +15,5 @@ the transient's levels with bias-loop gains of 0.002 (differential) and 0.001 (C
 bias loops cross below 1 Hz; .nodeset on the main nodes; and a check that zeroes a phase's
 margins (op_ok_* = 0) if its operating point leaves the transient's levels by more than
 20 mV of output CM, 50 mV of output difference or 10 mV of CMC.
-Open: ota1_ac biases CMC through 1 TOhm at unity gain, so its stated 0.6 Hz corner may be
-1-2 kHz; its differential figures should not depend on it; not rerun.
+Later: ota1_ac's 1 TOhm unity-gain CMC bias and the 0.001 CMC servo of these decks were both
+replaced (docs/notes/ac-bench-cmc-servo.md).

@@ -1,18 +1,29 @@
 # startup: the integrators' common mode settled only open-loop while RSTI was high
 
-Seen (benches/startup.sp, ss_hot, CI's whole run): t_ready_us = 60.9 against 50; both
-integrators' output common mode came within 10 mV of its final value only 60.9 us after
-AVDD reached 90%, while RDY and the bias were settled within 1 us.
-Cause: the reset switch added to ip/cmfb.sp (CMC tied to VBCM while RST is high, to give the
-CMC node a DC state) holds the CMFB open for as long as RSTI is high, and the start-up bench,
-like the calibration logic at power-up, holds RSTI high: the output CM then rests on the
-matching of the OTA's sink halves, not on the CMFB.
-Fix (written once on a side branch that is not in this repository, and not in the product): tie CMC to VBCM only at power-up, so that the CMFB
-loop runs during the integrators' reset: a port PU on int1 and int2 drives the CMFB's RST,
-and the top makes PU = not RDYA with a minimum inverter. Run once
-(scratch, tt): int2_coef met its rows (a2 0.200, b2 0.0999); the startup deck stopped with
-'timestep too small' at 48.4 us of 70 (sim-speed.md, 8), so t_ready is not measured; mod_dc
-at ss_cold ran (0.59 mV). It waits for a run of every whole-modulator bench at every corner.
-Since then (breakpoint hints and KLU, sim-speed.md item 9) the startup deck runs through at
-every corner with the product's reset tie; its figure is the miss above, and the fix stays open
-in signoff/pending.
+Seen (benches/startup.sp, CI's whole runs of 2272c08 and 5e5f8f4): t_ready_us = 60.9-61.0
+at every corner against 50: the end of the 70 us run less AVDD's 90% instant, so never
+settled. The CMFB's tie of CMC to VBCM was driven by the integrators' reset RST; the start-up
+bench, like the calibration logic at power-up, holds RSTI high, so the CM loops were open and
+the outputs' common mode rested on the matching of OTA1's sink halves: 0.64-0.90 V within
+each cycle at tt (0.72-1.17 V at ss_cold) against VCMO = 1.2 V. int1_step showed the same after
+its reset: 1.116 V at the step at ss_cold (design review R8).
+
+A second cause sat in the post script: it asked IB1 and the common modes to stay within their
+band at every time point, while a switched-capacitor CMFB moves the common mode by tens of mV
+within each cycle and the switching OTA kicks the IB1 line by about 8 mV peak to peak. With
+the loops closed, IB1's band then never held either (t_bias 60.9 us at tt).
+
+Fix:
+- The tie is a power-up tie: port PU of int1 and int2 drives the CMFB's tie switch
+  (`ip/cmfb.sp`, XS9), and the top makes PU = not RDYA with a minimum inverter
+  (`ip/modulator.sp`). The CM loops run through every RSTI. Block benches drive PU from a
+  source that falls 0.1 us after their supply ramp.
+- `benches/startup_post.py` samples IB1 and both common modes once a cycle, 10 ns before
+  CLK rises, and each figure must hold its band for 10 cycles before the run's end
+  (`meas.sampled_settle`, with tests); the run is 40 us.
+
+Runs (signoff sim, scratch folders, 2026-12-23): startup 7.30 / 7.08 / 7.10 / 7.49 us at
+tt / ss_hot / ss_cold / ff_cold (int2's common mode the last, IB1 at 1.22 us, RDY before
+AVDD's 90%); int1_step's outputs' common mode at the step 1.211 V at tt and 1.217 V at
+ss_cold, its settling 173.6 and 221.6 ns; int2_coef's a2 0.200 and b2 0.0999 at tt; mod_dc at
+tt 0.447 mV from +0.3 V.
