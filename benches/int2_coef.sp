@@ -63,6 +63,12 @@ XCL v2p v2n p2 p2d yl ylb al alb bl blb avdd 0 comp
 * breakpoint hints (the transistor clock generator's edges)
 .param tedge={0.5*tck}
 .include benches/hints.inc
+* and, in this deck, a corner every 10 ns through the rest of its 1 us supply ramp (485 ns to
+* 1.095 us, 5 ns off VHINTC's and VHINTA's corners): the planted fault's copy stopped at
+* ff_cold at 516 ns, 28 ns after CLK's first edge with the ramp still rising (CI's run of
+* ba6a020)
+VHINTD hintd 0 PWL(485n 0 495n 1 505n 0 515n 1 525n 0 535n 1 545n 0 555n 1 565n 0 575n 1 585n 0 595n 1 605n 0 615n 1 625n 0 635n 1 645n 0 655n 1 665n 0 675n 1 685n 0 695n 1 705n 0 715n 1 725n 0 735n 1 745n 0 755n 1 765n 0 775n 1 785n 0 795n 1 805n 0 815n 1 825n 0 835n 1 845n 0 855n 1 865n 0 875n 1 885n 0 895n 1 905n 0 915n 1 925n 0 935n 1 945n 0 955n 1 965n 0 975n 1 985n 0 995n 1 1005n 0 1015n 1 1025n 0 1035n 1 1045n 0 1055n 1 1065n 0 1075n 1 1085n 0 1095n 1)
+RHINTD hintd 0 1k
 .tran 2n {20*tck+0.2*tck}
 .save v(clk) v(v2p) v(v2n)
 .control

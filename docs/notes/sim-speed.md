@@ -14,8 +14,11 @@ Causes and the fix of each, as they stand in the benches and blocks:
    smaller step is retried from it. Fix: breakpoint hints in every transient that runs the
    transistor clock generator (`benches/hints.inc`: sources into 1 kohm each, with corners
    2, 4, 6, 8, 10 and 13 ns after every CLK edge and every 20 ns through the supply ramp);
-   int2_coef adds a corner every 10 ns up to CLK's first edge (it stopped at ss_cold at
-   461.4 ns with the shared hints alone, CI's run of 2272c08). One setting for every
+   the ramp's corners are every 10 ns (with every 20 ns int2_coef stopped at ss_cold at
+   461.4 ns, CI's run of 2272c08, and a copy of int1_step at 451.6 ns). int2_coef, whose 1 us
+   ramp runs on past CLK's first edge, adds a corner every 10 ns from 485 ns to 1.095 us: the
+   planted fault's copy stopped at ff_cold at 516 ns without them (CI's run of ba6a020); with
+   them the copy and the product's deck ran at all four corners (scratch `signoff sim`). One setting for every
    transient: gear, reltol 1e-4, vntol 1e-8, no gmin (it has no effect on these devices).
    Hints are no guarantee: a stop is a failed run, reported with its instant, and is met
    with hint corners near it, never with a per-deck tolerance.
