@@ -6,6 +6,7 @@ sg13_hv MOS, cap_cmim and rhigh/rppd on AVDD 3.0-3.6 V, the level-shifters' logi
 1.08-1.32 V, -40 to 105 C. It runs at 1.024 MHz with an OSR of 256 (2 kHz band), full scale
 +-1.2 V differential against a 1.2 V reference, and trims its own input offset at power-up
 with a 6-bit capacitor trim DAC (the calibration logic that runs the search is not built yet).
+The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS.
 
 Every block is a hand-written transistor subcircuit in `ip/`; nothing ideal stands inside or
 between the blocks. The input reaches the second integrator through Cff, crossed on both of its
@@ -21,7 +22,7 @@ integrator carries only shaped quantization noise (the mean of v1 is the check).
                   |                                                         |   A/B (Y and P2D)          |
                   '--> Cff (crossed, P1D: u, P2D: DAC of the other side) ---'  <--------------------------'
  CLK --lsup--> clkgen --> P1 P1D P2 P2D (+ complements)      bias (constant-gm, start-up) --> OTA biases, RDY --lsdn--> RDY
- VREF --> refgen --> VCM = VREF/2, trim taps VCM +- VREF/28; CMFB level VCMO = VREF; DAC levels VREF / AVSS
+ VREF --> refgen --> VCM = VREF/2, trim taps VCM +- VREF/35; CMFB level VCMO = VREF; DAC levels VREF / AVSS
 ```
 
 Ports of the top (`ip/modulator.sp`): AVDD AVSS DVDD DVSS VREF INP INN CLK RSTI CAL TRIM0..TRIM5
@@ -30,46 +31,60 @@ architecture plan; the faults found in its review and how each is shown: `docs/r
 
 ## Results
 
-Figures from CI's whole `signoff run` (`bash .ci/run`, exit 0, SIGNOFF OPEN) on a clean clone
-of commit 5e5f8f4, 2026-12-23, 8 cores, on the schematic (every block as transistors, estimated
-wire loads), at the four locked corners: tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_hot (3.0 V,
-1.08 V, 105 C), ss_cold (3.0 V, 1.08 V, -40 C), ff_cold (3.6 V, 1.32 V, -40 C). The figures
-that are not rows (peaks, the sinc2 estimate, currents at other corners) were read from its
-run folders.
+Figures from CI's whole `.ci/run` on a clean clone of commit 2971794, 2026-12-24, 8 cores:
+exit 0 in 29.6 minutes, SIGNOFF OPEN for `signoff/anchorzero.toml` (spec 33 of 42 items
+passed, everything failing pending; the planted fault caught) and SIGNOFF PASS for
+`signoff/int1.toml`; every figure equal to the run of ba6a020 before it. At the four locked
+corners: tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C), ss_cold (3.0 V, 1.08 V, -40 C), ff_cold (3.6 V, 1.32 V,
+-40 C). Source: "extracted" where the figure rests on the drawn first integrator's leaves
+(ota1, cmfb, int1_sc, from their extracted netlists, capacitance only) and "schematic" for the
+blocks with no layout; a whole-modulator bench has both. Figures that are not rows were read
+from its run folders. Noise figures are estimates from .noise.
 
-| row (specification or project) | limit | tt | ss_hot / ss_cold / ff_cold |
-|---|---|---|---|
-| conversion_dc: +0.3 V DC, incremental read-out | <= 3 mV | **0.449 mV** | 0.440 / 0.446 / 0.450 |
-| conversion_near_fs: -0.96 V DC, incremental read-out | <= 3 mV | **0.192 mV** | tt only |
-| supply_current (AVDD, while converting) | <= 170 uA | **91.0 uA** | tt only (93.5 / 67.7 / 93.9 printed) |
-| sinc2 estimate beside the read-out (project; length 32 at +0.3 V, 40 at -0.96 V) | - | 302.3 / -963.0 mV | 300.0 / 302.3 / 302.3 mV at +0.3 V |
-| mean of v1 at +0.3 V (feedforward check, R2) | near 0 | -10.5 mV | 7.0 / -10.5 / -10.4 mV |
-| peak of v1 at +0.3 V: held (mid-P1 samples) / differential / common mode, all time points (R14) | - | 762 / 1273 / 92 mV | 761 / 1254 / 136; 762 / 1294 / 70; 762 / 1275 / 75 |
-| peak of v1 at -0.96 V, same three | - | 1084 / 1836 / 90 mV | tt only |
-| ota1_dc_gain | >= 60 dB | **78.9 dB** | 79.7 / 78.6 / 78.3 |
-| int1_phase_margin (worse phase) | >= 60 deg | **71.0 deg** | 72.5 / 70.6 / 69.3 |
-| int1_cm_phase_margin | >= 45 deg | **84.8 deg** | 84.4 / 84.1 / 85.2 |
-| int1_settling, 0.1% of the worst full-scale step | <= 400 ns | **181 ns** | 219 / 239 / 147 |
-| int2_phase_margin | >= 45 deg | **82.4 deg** | 83.3 / 82.4 / 81.4 |
-| int2_cm_phase_margin | >= 45 deg | **84.4 deg** | 84.6 / 84.3 / 84.2 |
-| trim_step_min / trim_step_max | 0.7-0.9 mV | **0.770 / 0.776 mV** | 0.759-0.773 / 0.763-0.775 / 0.772-0.780 |
-| trim_monotonic | 1 | **1** | 1 / 1 / 1 |
-| startup (90% AVDD to bias and integrators settled) | <= 50 us | **60.9 us, missed** | 60.9 / 61.0 / 61.0, missed (see `signoff/pending`) |
-| int2 coefficients a2 / b2 (project rows, R2) | 0.18-0.22 / 0.09-0.11 | 0.200 / 0.0999 | 0.1999 / 0.0999 at every corner |
-| comparator wrong decisions / A-B overlap (project) | 0 / 0 ns | 0 / 0 | 0 / 0 at every corner |
-| RDY's AVDD level on a 20 ms ramp (project, case C1) | >= 2.7 V | 2.84 V | 2.84 V at every corner |
-| RDY with VREF absent (project) | 0 | 0 | 0 at every corner |
-| clock non-overlap / delay / lost per phase (project) | >= 5 / >= 3 / <= 40 ns | 10.1 / 7.3 / 20.2 | 16.4 / 12.2 / 33.4; 10.9 / 7.4 / 21.1; 6.3 / 4.2 / 12.5 |
+| row (specification or project) | limit | tt | ss_hot / ss_cold / ff_cold | source |
+|---|---|---|---|---|
+| conversion_dc: +0.3 V DC, incremental read-out | <= 3 mV | **0.376 mV** | 0.342 / 0.376 / 0.422 | extracted int1, the rest schematic |
+| conversion_near_fs: -0.96 V DC, incremental read-out | <= 3 mV | **0.276 mV** | tt only | extracted int1, the rest schematic |
+| supply_current (AVDD, while converting) | <= 170 uA | **91.8 uA** | tt only | extracted int1, the rest schematic |
+| mean of v1 at +0.3 V (feedforward check, R2) | near 0 | -6.2 mV | -6.0 / -6.7 / -6.8 mV | as above |
+| peak of v1 at +0.3 V: held (mid-P1) / differential / common mode, all time points (R14) | - | 907 / 1155 / 31 mV | 906 / 1148 / 48; 907 / 1173 / 32; 907 / 1151 / 41 | as above |
+| peak of v1 at -0.96 V, same three | - | 1072 / 1459 / 34 mV | tt only | as above |
+| ota1_dc_gain | >= 60 dB | **87.1 dB** | 87.4 / 87.1 / 86.7 | extracted |
+| ota1_gain_at_swing: OTA1's gain at +-1.1 V differential output (project, R14) | >= 60 dB | 83.7 dB | 79.0 / 85.1 / 84.3 | schematic |
+| int1_phase_margin (worse phase) | >= 60 deg | **79.6 deg** | 80.5 / 79.6 / 78.4 | extracted |
+| int1_cm_phase_margin | >= 45 deg | **93.3 deg** | 93.2 / 93.0 / 93.5 | extracted |
+| int1_settling, 0.1% of the worst full-scale step | <= 400 ns | **212 ns** | 252 / 269 / 171 | extracted |
+| int2_phase_margin | >= 45 deg | **83.6 deg** | 84.4 / 83.8 / 82.7 | schematic (OTA2), extracted CMFB |
+| int2_cm_phase_margin | >= 45 deg | **86.6 deg** | 86.7 / 86.5 / 86.4 | schematic (OTA2), extracted CMFB |
+| trim_step_min / trim_step_max | 0.7-0.9 mV | **0.803 / 0.812 mV** | 0.798 / 0.806; 0.797 / 0.807; 0.809 / 0.820 | extracted |
+| trim_monotonic | 1 | **1** | 1 / 1 / 1 | extracted |
+| trim steps under 15 mismatch draws: smallest mean - 3 sigma / largest mean + 3 sigma (project, R11) | >= 0.7 / <= 0.9 mV | 0.771-0.818 / 0.791-0.867 mV over the corners | | extracted |
+| startup (90% AVDD to bias and integrators settled) | <= 50 us | **7.13 us** | 7.02 / 6.98 / 7.27 | extracted int1, the rest schematic |
+| OTA1's noise over 10 Hz-2 kHz at the modulator's input (project, R10, estimate) | <= 8 uV | 5.86 uV | 7.10 / 5.13 / 4.74 | schematic |
+| OTA1's input offset, mean -/+ 3 sigma of 20 mismatch draws (project) | within +-10 mV | -2.0 to +2.5 mV over the corners | | schematic |
+| comparator offset / hysteresis, 4 mismatch draws a corner (project, R13) | +-50 / +-1 mV | -16.2 to +15.1 mV / within +-0.016 mV | | schematic |
+| comparator wrong decisions (nominal and under mismatch) / A-B overlap (project) | 0 / 0 ns | 0 / 0 | 0 / 0 at every corner | schematic |
+| int2 coefficients a2 / b2 (project rows, R2) | 0.18-0.22 / 0.09-0.11 | 0.1999 / 0.0999 | 0.1999-0.2000 / 0.0999 | schematic (OTA2), extracted CMFB |
+| RDY's AVDD level on a 20 ms ramp / RDY with VREF absent (project, C1) | >= 2.7 V / 0 | 2.84 V / 0 | 2.84 V / 0 at every corner | schematic |
+| clock non-overlap / delay / lost per phase (project) | >= 5 / >= 3 / <= 40 ns | 10.1 / 7.3 / 20.2 | 16.4 / 12.2 / 33.4; 10.9 / 7.4 / 21.1; 6.3 / 4.2 / 12.5 | schematic |
+
+The drawn first integrator (`signoff/int1.toml`, kind analog): DRC zero and LVS matched for
+cmfb, ota1, int1_sc and int1; a1 from the extracted int1 0.4989-0.4993 at the four corners
+(row 0.495-0.505); area 75,632 um^2 (a budget of 90,000); its planted layout fault is caught
+by LVS: SIGNOFF PASS in the same run. Layout: `docs/int1_layout.png` (written by `make layout`).
 
 The conversion rows read the DC input incrementally (design review R9): the bitstream's mean
-over a record of 64-80 cycles plus the first integrator's change over the record divided by
+over a record of 32-48 cycles plus the first integrator's change over the record divided by
 a1 N, which is exact for an ideal loop, so the figure is the circuit's own error (it includes
-the +0.39 mV of trim code 32). The sinc2 estimate over the same record is printed beside it.
-The held peak of v1 is above the ideal loop's 0.6 V at both inputs (`model/ideal_loop.py`);
-R14 (int1's swing near full scale) is open. The model, SNDR, calibration and logic rows are
-not built yet.
+the +0.40 mV of trim code 32). The sinc2 estimate over the same record is printed beside it.
+The held peak of v1 at +0.3 V is 907 mV with the extracted int1 against 608 mV on the
+schematic (scratch runs) and 0.6 V for the ideal loop (`model/ideal_loop.py`): not
+investigated; OTA1 keeps 79 dB or more at +-1.1 V. The crossings of the specification's ranges
+(outside CI, `make crossings`) are in `docs/crossings.md`. The model, SNDR, calibration and
+logic rows are not built yet.
 
-Open items (rows not met, parts not built) are listed in `signoff/pending`, which CI prints.
+Open items (rows not met, parts not built, finds not yet reworked) are listed in
+`signoff/pending`, which CI prints.
 
 ## Set-up and use
 
@@ -78,14 +93,16 @@ Needs, on the machine: ngspice (with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`
 (`signoff help`). The last line of a `signoff run` is its verdict, and only **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
-    make main    # set-up, then the whole modulator converting +0.3 V DC at tt (about 20 min)
+    make main    # set-up, then the whole modulator converting +0.3 V DC at tt (about 15 min)
     make test    # set-up, then the measurement code's and the netlists' own tests
 
 Both set up a virtual environment in `build/venv` from `requirements.txt` first. Further
-targets: `make sim BENCH=trim CORNER=ss_cold` (one bench at one corner), `make signoff`
-(the whole sign-off, `signoff run signoff/anchorzero.toml`, about 40 minutes on 8 cores).
-CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`.
+targets: `make layout` (the drawn first integrator's GDS in `build/layout/`, which the
+configurations read; KLayout with the kit's PCells), `make sim BENCH=trim CORNER=ss_cold` (one
+bench at one corner), `make signoff` (the whole sign-off of both configurations, about 30
+minutes on 8 cores), `make crossings` (outside CI). CI (`.ci/run`) installs what it uses, runs
+`make test`, `make layout`, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -94,20 +111,25 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `ip/` | one block a file, hand-written SPICE subcircuits with the reason for each size |
 | `benches/` | plain ngspice decks, and the post scripts that turn a deck's waveform file into figures |
 | `meas/` | measurement code (waveforms, bit density, sinc2 estimate, incremental read-out, SNDR, offset and trim figures, settling), with its tests in `meas/tests/` |
+| `layout/` | `int1.py`: the first integrator drawn with klayout.db and the kit's PCells (ota1, cmfb, int1_sc and int1) |
+| `crossings/` | `crossings.toml`: the project's configuration with the four crossing corners, outside CI |
 | `model/` | `ideal_loop.py`: the loop's equations without errors, the known answer of the read-out's tests (the behavioural model is not built yet) |
-| `signoff/` | `anchorzero.toml` (the configuration), `anchorzero.limits.toml` (the locked specification rows, copied unchanged), `pending` |
+| `signoff/` | `anchorzero.toml` (the configuration), `anchorzero.limits.toml` (the locked specification rows, copied unchanged), `int1.toml` (the drawn first integrator, kind analog), `pending` |
 | `tests/` | the netlists' own rules (`test_netlists.py`), planted faults (`faults/`), inputs (`cases/`, `fixtures/`) |
-| `docs/` | `blocks.md` (ports and levels), `review.md` (the design review's findings and what shows each), `notes/` (each design failure met, cause and fix) |
+| `docs/` | `blocks.md` (ports, levels and the noise budget), `review.md` (the design review's findings and what shows each), `crossings.md`, `notes/` (each design failure met, cause and fix), `int1_layout.png` |
 
 ## What the simulations are and are not
 
-- Schematic only: no block is drawn yet, so every figure is from the schematic with
-  estimated wire loads (plain capacitors named CW... in the subcircuits).
-- ngspice's devices are silent in transient: the benches carry no noise; noise figures will
-  be estimates from .noise, and say so.
+- The first integrator's leaves (ota1, cmfb, int1_sc) are drawn and simulated from their
+  extracted netlists (capacitance only); the wires that join them at int1's level are not in
+  the benches (int1_coef of `signoff/int1.toml` simulates int1 whole). Every other block is
+  its schematic with estimated wire loads (plain capacitors named CW... in the subcircuits).
+- ngspice's devices are silent in transient: the benches carry no noise; the noise figures
+  are estimates from .noise (`ota1_noise`), and say so.
 - The transient benches use gear integration at reltol 1e-4, vntol 1e-8 and the KLU solver
-  (bias_startup keeps Sparse, which is faster there), with the step held to 2 ns, breakpoint
-  hints after every clock edge (`benches/hints.inc`), and a reference through 1 ohm ramped with
+  (bias_startup keeps Sparse, which is faster there), breakpoint hints after every clock edge
+  and through the supply ramp (`benches/hints.inc`), and a reference through 1 ohm ramped with
   AVDD (`docs/notes/sim-speed.md`). A run that stops with 'timestep too small' is a failed run.
-- The figures at the other corners (ss_hot, ss_cold, ff_cold) come from CI's whole
-  `signoff run`; rows that miss there stand in `signoff/pending`.
+- The block benches that need no clock generator (int1_ac, int2_ac, trim, int1_coef, comp)
+  take their phases from bench sources with real edges through 100 ohm; the whole-modulator
+  benches and int1_step run the transistor clock generator.

@@ -2,30 +2,37 @@
 
 The architecture plan was reviewed before any circuit existed (the "Design review of the
 architecture plan", findings R1-R6), and a second reading of the plan and the specification
-added case C1 (below). Findings R7-R14 come from the review of the landed circuit; those not listed here are open. Each finding has a test or a run in this project that shows it cannot
-come back; this table names it and gives its result with the run that made it. "tt" is the
-typical corner (AVDD 3.3 V, DVDD 1.2 V, 27 C); every figure is from the schematic.
+added case C1 (below). Findings R7-R14 come from the review of the landed circuit. Each
+finding has a test or a run in this project that shows it cannot come back; this table names
+it and gives its result with the run that made it. "tt" is the typical corner (AVDD 3.3 V,
+DVDD 1.2 V, 27 C); corners are listed tt / ss_hot / ss_cold / ff_cold. The drawn leaves of the
+first integrator (ota1, cmfb, int1_sc: `layout/int1.py`) are simulated from their extracted
+netlists (capacitance only); every other block from its schematic.
 
 | finding | what shows it | result | run |
 |---|---|---|---|
-| R1: the trim array moved no net charge | `trim`: slope of v1 per pair of cycles for each of the 64 codes, loop open (DAC alternating) | tt: steps 0.770-0.776 mV, monotonic, code 0 at -24.38 mV and code 63 at +24.33 mV, a1 = 0.5000 (the array moves charge every cycle); ss_hot 0.759-0.773 mV, ss_cold 0.763-0.775 mV, ff_cold 0.772-0.780 mV | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| R2: Cff's input entered int2 with the wrong sign | `int2_coef`: a2, b2, c2 with their signs from a transient of int2 alone; `mod_dc`: mean of v1 at +0.3 V; planted fault `cff_input_uncrossed` on `int2_feedforward_coefficient` | b2 = +0.0999, a2 = +0.200, c2 = +0.0999 at tt (the same to 4 digits at every corner); mean of v1 -10.5 mV at tt, 7.0 / -10.5 / -10.4 mV at ss_hot / ss_cold / ff_cold (about +300 mV if wrong); the fault's copy gives b2 = -0.0999 or -0.1 at all four corners | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the planted fault caught at all four corners) |
-| R3: the half unit's centring was unfounded | `fsm_bench` (offsets -20 to +20 mV at LSB 0.7, 0.8, 0.9 mV, tie counted as no overshoot) | not built (calibration FSM pending); the LSB is set by ratios, 0.773 mV at tt | - |
-| R4: int1's slewing was under-budgeted | `int1_step`: the worst step (u = +FS, y = -VREF, from reset) with the real neighbours and int2 as load | settle_ns 181 (tt), 219 (ss_hot), 239 (ss_cold), 147 (ff_cold) against 400 ns; OTA1 tail is 11 x IB1, IB1 = 2.50 uA at tt (`bias_startup`) | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| R5: the calibration could count a dead modulator | `startup` (RDY and the bias from an AVDD ramp); `fsm_bench` (BS stuck, RDY late) | RDY rises before AVDD's 90% instant at every corner; the startup row is not met (R8); the FSM is not built | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| R6: CI time of whole-modulator transients | seconds per cycle of `mod_dc` at tt, and one whole `signoff run` | mod_dc's 94 cycles took 19-20 minutes at every corner (about 12 s a cycle, ss_cold too, with KLU); the whole `.ci/run` took 41 minutes (spec 2328 s, faults 125 s) and the bench runs add up to about 271 CPU-minutes (run folders' times), over the 30-minute and 240 CPU-minute aims (pending `ci-time`) | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| R7 (landed circuit): ngspice stops at random, Sparse slow at cold | every transient bench finishing at every corner, with breakpoint hints (`benches/hints.inc`) and KLU | every transient ran at every corner, mod_fs at reltol 1e-4 too, except int2_coef at ss_cold in the run of 2272c08 (stopped at 461.4 ns in the supply ramp); with a corner every 10 ns up to CLK's first edge in that deck, every transient and the planted fault's copy ran at all four corners in the run of 5e5f8f4 | CI's `signoff run` on clean clones of 2272c08 and 5e5f8f4, 2026-12-23 |
-| R8 (landed circuit): the CMFB reset tie opens the common-mode loop on every RSTI | `startup` within 50 us at every corner | not fixed: 60.9-61.0 us at every corner, int1's output common mode open-loop at 0.64-0.90 V within each cycle at tt while RSTI is high (pending) | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| R9 (landed circuit): the conversion rows' estimator cannot resolve 3 mV | `meas.incremental_estimate` with tests on the ideal loop (a 2 mV error read within 0.1 mV, a wrong a1 sign or a factor of 2 caught, garbled input refused); `mod_dc` and `mod_fs` print it with the sinc2 estimate beside | +0.3 V: 0.440-0.450 mV at the four corners (sinc2 of 32 beside: 300.0-302.3 mV); -0.96 V: 0.192 mV at tt | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| R14 (landed circuit, in part): int1's swing near full scale | `mod_fs` and `mod_dc` print v1's held, differential and common-mode peaks apart | at -0.96 V, tt: held 1084 mV, 1836 mV differential and 90 mV common mode over all time points; OTA1's gain at that swing is not yet shown (open) | CI's `signoff run` on a clean clone of 5e5f8f4, 2026-12-23 (the same figures as that of 2272c08) |
-| C1: RDY while AVDD is still low | `bias_startup` case 2 (AVDD 0 to 3.3 V in 20 ms): AVDD when RDY rises; case 3: RDY with VREF absent | RDY rises at 2.84 V at every corner (falls at 2.77 V), stays low without VREF; rows `rdy_supply_level` and `rdy_needs_vref` met | same run |
+| R1: the trim array moved no net charge | `trim`: v1's move per cycle for each of the 64 codes, loop open (each code held two cycles, read in the cycle where the DAC adds VREF) | steps 0.803-0.812 / 0.798-0.806 / 0.797-0.807 / 0.809-0.820 mV, monotonic, LSB 0.806 mV at tt, a1 0.500 (the array moves charge every cycle) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R2: Cff's input entered int2 with the wrong sign | `int2_coef`: a2, b2, c2 with their signs; `mod_dc`: mean of v1 at +0.3 V; planted fault `cff_input_uncrossed` on `int2_feedforward_coefficient` | b2 = +0.0999, a2 = +0.1999-0.2000 at every corner; mean of v1 -6.2 / -6.0 / -6.7 / -6.8 mV (about +300 mV if wrong); the fault's copy gives b2 = -0.1 or -0.0999 at all four corners | CI's whole run on a clean clone of 2971794, 2026-12-24 (in that of ba6a020 the fault's copy stopped at ff_cold: R7) |
+| R3: the half unit's centring was unfounded | `fsm_bench` (offsets -20 to +20 mV at LSB 0.7, 0.8, 0.9 mV, tie counted as no overshoot) | not built (calibration FSM pending); the LSB is now 0.80-0.81 mV (R11) | - |
+| R4: int1's slewing was under-budgeted | `int1_step`: the worst step (u = +FS, y = -VREF, after 6 cycles of reset) with the real neighbours and int2 as load | settle_ns 212 / 252 / 269 / 171 against 400 ns, extracted int1 | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R5: the calibration could count a dead modulator | `startup` (RDY and the bias from an AVDD ramp); `fsm_bench` (BS stuck, RDY late) | RDY before AVDD's 90% instant at every corner, bias settled 1.2 us after it; the FSM is not built | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders) | 29.6 minutes on 8 cores (spec 1551 s, faults 137 s, int1's configuration about 1.5 minutes), exit 0; 202 CPU-minutes of bench runs (mod_dc 58, trim 34, startup 33, mod_fs 16, the rest 61) against 30 minutes and 240 | CI's whole run on a clean clone of 2971794, 2026-12-24 (ba6a020's: 29.6 minutes, 203 CPU-minutes) |
+| R7 (landed circuit): ngspice stops at random, Sparse slow at cold | every transient bench finishing at every corner, with breakpoint hints (`benches/hints.inc`) and KLU | every transient ran at every corner but the planted fault's copy of int2_coef at ff_cold ('timestep too small' at 516 ns, 28 ns after CLK's first edge, in its 1 us supply ramp); with corners every 10 ns through the rest of that ramp in int2_coef, every transient and the fault's copy ran at all four corners | CI's whole runs on clean clones of ba6a020 and 2971794, 2026-12-24 |
+| R8 (landed circuit): the CMFB reset tie opens the common-mode loop on every RSTI | `startup` within 50 us at every corner (IB1 and the common modes sampled once a cycle, held 10 cycles); `int1_step` prints the outputs' common mode at the step | startup 7.13 / 7.02 / 6.98 / 7.27 us (was 60.9-61.0, never settled); common mode at the step 1.228 / 1.248 / 1.273 / 1.210 V (1.116 V at ss_cold before) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R9 (landed circuit): the conversion rows' estimator cannot resolve 3 mV | `meas.incremental_estimate` with tests on the ideal loop; `mod_dc` and `mod_fs` print it with the sinc2 estimate beside | +0.3 V: 0.376 / 0.342 / 0.376 / 0.422 mV over a record of 32-48 cycles (sinc2 of 16 beside: 300.0 mV); -0.96 V: 0.276 mV at tt | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R10 (landed circuit): OTA1's flicker noise about 15 times the plan's | `ota1_noise` (.noise, an estimate) and the noise budget in `docs/blocks.md`; project rows `ota1_input_noise`, `ota1_noise_devices`, `poly_resistor_noise` | OTA1 over 10 Hz-2 kHz at the modulator's input 5.86 / 7.10 / 5.13 / 4.74 uV (at most 8.0; 17.1 / 20.5 / 14.8 / 14.0 before the resize), every OTA1 device noisy, rppd at 1.0001 of 4kTR; budget 96.1 / 95.3 / 97.3 / 96.9 dB of dynamic range (schematic runs, docs/blocks.md) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020); the budget: scratch `signoff sim` runs, 2026-12-24 |
+| R11 (landed circuit): the trim step had little room under mismatch | `trim_weights` under 15 fixed-seed mismatch draws at every corner (rows `trim_step_min_mismatch`, `trim_step_max_mismatch`: mean -/+ 3 sigma; `trim_monotonic_mismatch`: every draw) | LSB centred at 0.80-0.81 mV (unit 1.97u, taps VREF/35 from 70 rppd units); smallest step mean - 3 sigma 0.771-0.818 mV, largest mean + 3 sigma 0.791-0.867 mV over the corners, monotonic in all 60 draws | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R12 (landed circuit): the OTA and stability benches biased from an ideal 2.5 uA | `ota1_ac`, `int1_ac`, `int2_ac`, `ota1_noise`, `ota1_swing`, `trim` and `int1_coef` take IB from the bias block (2.50 / 2.61 / 1.86 / 2.54 uA) | int1 margin 79.6 / 80.5 / 79.6 / 78.4 deg, CMFB 93.3 / 93.2 / 93.0 / 93.5 deg; int2 83.6 / 84.4 / 83.8 / 82.7 deg, CMFB 86.6 / 86.7 / 86.5 / 86.4 deg | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R13 (landed circuit): the comparator's rows failed under mismatch | `comp` bisects the thresholds after each full-scale decision: offset and hysteresis, 4 mismatch draws at every corner (rows `comp_offset`, `comp_hysteresis`, `comp_errors_mismatch`) | offset -16.2 to +15.1 mV over the 16 draws (within +-50 mV), hysteresis within +-0.016 mV (the bisection's resolution), no wrong decision | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R14 (landed circuit): int1's swing near full scale | `mod_fs` and `mod_dc` print v1's held, differential and common-mode peaks apart; `ota1_swing` prints OTA1's gain at +-1.1 V differential (row `ota1_gain_at_swing`) | at -0.96 V, tt: held 1072 mV, 1459 mV differential and 34 mV common mode over all time points; gain at +-1.1 V 83.7 / 79.0 / 85.1 / 84.3 dB, so a1 stays 1/2; at +0.3 V the held peak is 907 mV on the extracted int1 against 608 mV on the schematic (not investigated) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| C1: RDY while AVDD is still low | `bias_startup` case 2 (AVDD 0 to 3.3 V in 20 ms): AVDD when RDY rises; case 3: RDY with VREF absent | RDY rises at 2.84 V at every corner, stays low without VREF; rows `rdy_supply_level` and `rdy_needs_vref` met | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
 
 ## Notes on the table
 
 - R1. The trim array is a sampled branch on Cs1's top-plate nodes (`ip/trimdac.sp`,
-  `ip/int1.sp`). The `trim` bench measures each code's input-referred offset from the slope
-  of v1 over a pair of cycles with the loop open (the DAC alternating, so it cancels over the
-  pair), never from a one-phase step; a dead array would give no step at any code.
+  `ip/int1.sp`). The `trim` bench measures each code's input-referred offset from v1's move
+  over a cycle with the loop open, comparing cycles with the same DAC sign, never from a
+  one-phase step; a dead array would give no step at any code.
 - R2. Cff is crossed on both connections (`ip/int2.sp`, charge rule written beside its
   switches). `int2_coef` measures the coefficients a2, b2 and c2 with their signs from a
   transient of the second integrator alone (b2 = -0.1 if Cff's input were uncrossed; rows
@@ -35,7 +42,7 @@ typical corner (AVDD 3.3 V, DVDD 1.2 V, 27 C); every figure is from the schemati
   plan's slip: sign-off must see `int2_feedforward_coefficient` fail with it.
 - R3. The tie rule and the search belong to the calibration logic and its bench
   (`fsm_bench`), not built yet: listed in `signoff/pending`. The trim LSB is set by ratios
-  (Cu/Cs1 x VREF/7, `ip/refgen.sp`, `ip/trimdac.sp`) near the low end of the row.
+  (Cu/Cs1 x VREF x 4/35, `ip/refgen.sp`, `ip/trimdac.sp`), now in the middle of the row.
 - R4. `int1_step` makes the worst step of the plan (u = +FS, y = -VREF, from reset), with
   the real clock generator, bias, comparator drivers and the second integrator as load, and
   prints `settle_ns`. OTA1's tail follows IB1 x 11; the bias block's IB1 at each corner is
@@ -43,9 +50,13 @@ typical corner (AVDD 3.3 V, DVDD 1.2 V, 27 C); every figure is from the schemati
 - R5. RDY comes from the bias block through a down-shifter and reads 0 with AVDD absent
   (`ip/lsdn.sp`); the FSM that waits for it is not built yet (pending). `startup` shows RDY
   and the bias rising from an AVDD ramp.
-- R6. Seconds per cycle of the whole modulator at tt, and the time of one whole
-  `signoff run`, are recorded in the table; the whole-modulator benches are sized from them
-  (`benches/mod_dc.sp`, `benches/mod_fs.sp`).
+- R6. What brought CI from 41 minutes and 271 CPU-minutes to the table's figures: the
+  incremental read-out needs a record of 32-48 cycles (mod_dc and mod_fs, 58 cycles in all,
+  from 94); startup runs 32 us (from 70), since its figures are 7 us; the trim bench runs int1
+  with bench phases and int2 held in reset as its load (about 7-9 minutes a corner, from 18).
+- R7-R14. `docs/notes/`: sim-speed.md (R7), cmfb-reset-startup.md (R8),
+  ota1-flicker-noise.md (R10), trim-step-mismatch.md and trim-plate-wiring.md (R11),
+  ac-bench-bias-path.md and ac-bench-cmc-servo.md (R12), comp-offset-mismatch.md (R13).
 - C1 (second reading, section 4 and 6 of the plan: RDY while AVDD is still low). The case:
   AVDD ramping from 0 to 3.3 V in 20 ms, the bias starting near 1.5 V, and a RDY that only
   looks at bias current would let the offset search start while the NMOS reference switches
