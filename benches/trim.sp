@@ -12,9 +12,9 @@ trim: trim DAC steps over all 64 codes, slope of v1 with the loop open (design r
 * were 166 of the old deck's 340 MOS, and the charge that a trim code moves per cycle does
 * not depend on the edges' shape once every plate has settled (clkgen and comp have their
 * own benches; the whole-modulator benches run them with int1). 2.2 s a cycle at tt against
-* 7.8 s with them (both with the extracted int1_sc, 12 cycles). The whole deck (150 cycles)
-* ran in 6.4-7.8 min a corner with the extracted int1_sc, 3.7-4.4 min on the schematic,
-* beside other runs on the machine (the old deck: about 18 min a corner).
+* 7.8 s with them (both with int2_sc alone as the load and the extracted int1_sc, 12 cycles).
+* The whole deck (150 cycles, the real int2 as load) ran in 8.0-8.8 min a corner in CI's run
+* of 2971794, beside the other benches (the old deck: about 18 min a corner).
 * The inputs are shorted to VCM (as CAL does). Never a one-phase step: a trim array whose
 * charge came back each cycle (R1) would show here as zero slope at every code.
 * Each code for two cycles, read in the second. Cycles 0-1 reset int1; cycles 2-21 let its

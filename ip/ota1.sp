@@ -4,13 +4,13 @@
 *     current into FN -> its NMOS cascode takes more of the sink -> OUTN down).
 *   CMC  : common-mode control input. It drives an eighth of each NMOS sink (XMNBP, XMNBN);
 *          raising CMC lowers the output CM.
-*   VBCM : output. The gate level of the fixed half sinks (diode XMB2); with CMC = VBCM the
-*          sinks carry their design current, so this is the CMC level at which the output
-*          CM is nominal, the reference level of the cmfb's refresh caps.
+*   VBCM : output. The gate level of the fixed 7/8 of the sinks (XMNAP, XMNAN; diode XMB2);
+*          with CMC = VBCM the sinks carry their design current, so this is the CMC level
+*          at which the output CM is nominal, the reference level of the cmfb's refresh caps.
 *   IB   : reference current pin, diode-connected PMOS XMB0 from AVDD; the bias block sinks
 *          2.5 uA (tt) from it. Every current of the OTA is a ratio of it.
-* Currents at tt with IB = 2.50 uA from the bias block (schematic operating point, the
-*   ota1_dc bench's circuit): tail 27.3 uA, inputs 13.6 uA each, each folded branch 13.8 uA,
+* Currents at tt with IB = 2.50 uA from the bias block (schematic operating point of the
+*   ota1_ac bench's circuit): tail 27.3 uA, inputs 13.6 uA each, each folded branch 13.8 uA,
 *   sinks 27.5 uA each, bias 4 x 2.5 uA; about 65 uA from AVDD including IB.
 * Sizes: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u), single finger. Mirrors at L = 2u
 *   (output resistance, matching), except the devices that set the flicker noise: the NMOS
