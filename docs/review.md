@@ -16,7 +16,7 @@ netlists (capacitance only); every other block from its schematic.
 | R3: the half unit's centring was unfounded | `fsm_bench` (offsets -20 to +20 mV at LSB 0.7, 0.8, 0.9 mV, tie counted as no overshoot) | not built (calibration FSM pending); the LSB is now 0.80-0.81 mV (R11) | - |
 | R4: int1's slewing was under-budgeted | `int1_step`: the worst step (u = +FS, y = -VREF, after 6 cycles of reset) with the real neighbours and int2 as load | settle_ns 212 / 252 / 269 / 171 against 400 ns, extracted int1 | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
 | R5: the calibration could count a dead modulator | `startup` (RDY and the bias from an AVDD ramp); `fsm_bench` (BS stuck, RDY late) | RDY before AVDD's 90% instant at every corner, bias settled 1.2 us after it; the FSM is not built | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders) | 29.6 minutes on 8 cores (spec 1551 s, faults 137 s, int1's configuration about 1.5 minutes), exit 0; 202 CPU-minutes of bench runs (mod_dc 58, trim 34, startup 33, mod_fs 16, the rest 61) against 30 minutes and 240 | CI's whole run on a clean clone of 2971794, 2026-12-24 (ba6a020's: 29.6 minutes, 203 CPU-minutes) |
+| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders) | 29.6 minutes on 8 cores (spec 1551 s, faults 137 s, int1's configuration about 1.5 minutes), exit 0; 202 CPU-minutes of bench runs (mod_dc 58, trim 34, startup 33, mod_fs 16, the rest 61) against 30 minutes and 240 | CI's whole run on a clean clone of 2971794, 2026-12-24 (ba6a020's: 29.6 minutes, 203 CPU-minutes; d858673's, with comment changes only: 31.6 minutes, over the aim, so `ci-time` stays in `signoff/pending`) |
 | R7 (landed circuit): ngspice stops at random, Sparse slow at cold | every transient bench finishing at every corner, with breakpoint hints (`benches/hints.inc`) and KLU | every transient ran at every corner but the planted fault's copy of int2_coef at ff_cold ('timestep too small' at 516 ns, 28 ns after CLK's first edge, in its 1 us supply ramp); with corners every 10 ns through the rest of that ramp in int2_coef, every transient and the fault's copy ran at all four corners | CI's whole runs on clean clones of ba6a020 and 2971794, 2026-12-24 |
 | R8 (landed circuit): the CMFB reset tie opens the common-mode loop on every RSTI | `startup` within 50 us at every corner (IB1 and the common modes sampled once a cycle, held 10 cycles); `int1_step` prints the outputs' common mode at the step | startup 7.13 / 7.02 / 6.98 / 7.27 us (was 60.9-61.0, never settled); common mode at the step 1.228 / 1.248 / 1.273 / 1.210 V (1.116 V at ss_cold before) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
 | R9 (landed circuit): the conversion rows' estimator cannot resolve 3 mV | `meas.incremental_estimate` with tests on the ideal loop; `mod_dc` and `mod_fs` print it with the sinc2 estimate beside | +0.3 V: 0.376 / 0.342 / 0.376 / 0.422 mV over a record of 32-48 cycles (sinc2 of 16 beside: 300.0 mV); -0.96 V: 0.276 mV at tt | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
