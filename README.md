@@ -74,7 +74,7 @@ cmfb, ota1, int1_sc and int1; a1 from the extracted int1 0.4989-0.4993 at the fo
 by LVS: SIGNOFF PASS in the same run. Layout: `docs/int1_layout.png` (written by `make layout`).
 
 The conversion rows read the DC input incrementally (design review R9): the bitstream's mean
-over a record of 32-48 cycles plus the first integrator's change over the record divided by
+over a record of 24-30 cycles plus the first integrator's change over the record divided by
 a1 N, which is exact for an ideal loop, so the figure is the circuit's own error (it includes
 the +0.40 mV of trim code 32). The sinc2 estimate over the same record is printed beside it.
 The held peak of v1 at +0.3 V is 907 mV with the extracted int1 against 608 mV on the

@@ -51,7 +51,7 @@ netlists (capacitance only); every other block from its schematic.
   (`ip/lsdn.sp`); the FSM that waits for it is not built yet (pending). `startup` shows RDY
   and the bias rising from an AVDD ramp.
 - R6. What brought CI from 41 minutes and 271 CPU-minutes to the table's figures: the
-  incremental read-out needs a record of 32-48 cycles (mod_dc and mod_fs, 58 cycles in all,
+  incremental read-out needs a record of 24-30 cycles (mod_dc and mod_fs, 40 cycles in all,
   from 94); startup runs 32 us (from 70), since its figures are 7 us; the trim bench runs int1
   with bench phases and int2 held in reset as its load (about 7-9 minutes a corner, from 18).
 - R7-R14. `docs/notes/`: sim-speed.md (R7), cmfb-reset-startup.md (R8),
