@@ -7,6 +7,10 @@
 #                 docs/int1_layout.png; the configurations read the GDS, so the sign-off needs it
 #   make crossings  each block's shortest bench at the four crossings of crossings/crossings.toml
 #                   (outside CI; results in docs/crossings.md)
+#   make fsm-bench  the calibration FSM's cocotb bench on Icarus around the model (build/fsm_bench)
+#   make fsm-flow   cal_fsm through the kit's stock OpenROAD flow, then its timing at the slow and
+#                   fast Liberty corners with a 5% derate (build/fsm_flow, about 2 minutes)
+#   make plots    the datasheet's plots (docs/img/) from the run folders of `make signoff`
 SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -15,7 +19,7 @@ CONFIG := signoff/anchorzero.toml
 BENCH ?= mod_dc
 CORNER ?= tt
 
-.PHONY: main test signoff sim lock clean crossings layout
+.PHONY: main test signoff sim lock clean crossings layout fsm-bench fsm-flow plots
 PDK_ROOT ?= /opt/pdk
 CROSS_BENCHES := ota1_ac ota1_swing int1_ac int2_ac int1_step int2_coef comp clkgen bias_startup trim_weights
 CROSS_CORNERS := x_ss_cold_wide,x_ff_hot_low,x_ss_bcs,x_ff_wcs
@@ -51,3 +55,13 @@ lock:
 
 clean:
 	rm -rf build
+
+fsm-bench: $(VENV)/.done
+	$(ACT) && python3 benches/fsm_bench.py --out build/fsm_bench
+
+fsm-flow:
+	mkdir -p build/fsm_flow
+	python3 benches/fsm_flow.py build/fsm_flow
+
+plots: $(VENV)/.done
+	$(PY) docs/plots.py build/signoff/anchorzero/spec

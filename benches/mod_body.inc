@@ -5,19 +5,21 @@
 * reference and front end run from the same supply; held at full value while AVDD is low
 * they forward-bias the PMOS switch junctions, see docs/notes/vref-before-avdd.md). They and
 * the logic pins come through real source resistances with 1 ns edges. RSTI holds both integrators for the first
-* 4 cycles, then the loop runs from reset with the input applied (architecture section 7).
+* cycles up to trst, then the loop runs from reset with the input applied (architecture
+* section 7).
 * Trim code 32 (TRIM5 = 1): +0.39 mV of trim, within half an LSB of none.
 * Each deck also sets .param ncyc, the cycles to run (the post script's --start, --n and
-* --span must fit in it).
+* --span must fit in it), imeas, the first cycle of the supply current's average, and trst,
+* the instant RSTI falls (in P1: mod_dc and mod_fs 4.25 cycles).
 * Integration: gear at reltol 1e-4, vntol 1e-8, KLU, the internal step held to 2 ns, with the
 * breakpoint hints of benches/hints.inc (kit-notes, "Why ngspice stops" and "Speed";
 * docs/notes/sim-speed.md).
-* Figures: iavdd_ua (mean AVDD current from cycle 20 to the end, from this transient), and
+* Figures: iavdd_ua (mean AVDD current from cycle imeas, a .param of each deck, to the end,
+* from this transient), and
 * from benches/mod_post.py: est_mv and err_mv (incremental read-out, design review R9),
 * est_sinc2_mv beside it, v1_mean_mv (the feedforward's signature), v1's differential,
 * common-mode and per-side peaks (R14), density and the record's cycles.
 .param tck=976.5625n
-.param trst={4.25*tck}
 
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 {dvdd}
@@ -57,7 +59,7 @@ XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5
 .param tedge={0.5*tck}
 .include benches/hints.inc
 .tran 2n {ncyc*tck}
-.meas tran iavdd_a avg i(VAVDD) from={20*tck} to={ncyc*tck}
+.meas tran iavdd_a avg i(VAVDD) from={imeas*tck} to={ncyc*tck}
 .meas tran iavdd_ua param='-iavdd_a*1e6'
 .save v(clk) v(bs) v(rdy) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(VAVDD)
 .control

@@ -8,7 +8,8 @@ moves it by v[j] - v[j - 1]. meas.trim_from_pairs takes a1 from code 0's two cyc
 code's input-referred offset from its second cycle (the codes' second cycles share the DAC,
 and their code lines changed a cycle before). Prints step_min_mv, step_max_mv, monotonic
 (meas.trim_steps), lsb_mv (mean step), u0_mv, u63_mv (each with the circuit's own offset),
-a1, polarity.
+a1, polarity. Writes trim_codes.txt (code, input-referred offset in mV, with the circuit's
+own offset) into $SIGNOFF_DIR, for docs/plots.py.
 """
 
 import os
@@ -42,7 +43,10 @@ def main():
         moves = np.diff(v)                      # moves[2k], moves[2k + 1]: code k's cycles
         u, a1 = trim_from_pairs(moves[0::2], moves[1::2], VREF)
         _, smin, smax, mono = trim_steps(u)
-    except MeasError as exc:
+        with open(run_file("trim_codes.txt"), "w") as fh:
+            for k, uk in enumerate(u):
+                fh.write(f"{k} {uk * 1e3:.5f}\n")
+    except (MeasError, OSError) as exc:
         print(f"trim_post: {exc}", file=sys.stderr)
         return 1
     print(f"step_min_mv = {smin * 1e3:.4f}")

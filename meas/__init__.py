@@ -13,6 +13,7 @@ from .offset import (offset_from_bits, trim_steps, slope_per_cycle, pair_gain,
 from .settle import settle_time, sampled_settle
 from .run import run_env, run_file
 from .incremental import incremental_estimate, record_end
+from .replay import cycle_record, replay_error
 
 __all__ = [
     "MeasError", "read_wrdata", "sample_at", "edge_times", "bits_from_levels",
@@ -22,4 +23,5 @@ __all__ = [
     "sampled_settle",
     "run_env", "run_file",
     "incremental_estimate", "record_end",
+    "cycle_record", "replay_error",
 ]

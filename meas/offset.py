@@ -35,13 +35,15 @@ def slope_per_cycle(v_pairs):
     return float(np.polyfit(k, v, 1)[0])
 
 
-def pair_gain(v_cycles, first_sign, vref):
+def pair_gain(v_cycles, first_sign, vref, signed=False):
     """a1 from one record of v1 sampled at the end of every cycle, DAC alternating.
 
     v_cycles[0] is v1 before the first DAC step, the DAC of step j (from v_cycles[j] to
     v_cycles[j+1]) is first_sign x (-1)^j x VREF with the integrator subtracting it:
     step_j = a1 (u_eq - s_j VREF). Returns a1 = mean(step with s=-1) - mean(step with s=+1),
-    divided by 2 VREF.
+    divided by 2 VREF. A gain that is not positive raises (a wrong DAC sign or record),
+    unless signed is true: then it is returned with its sign (a coefficient whose sign is
+    the figure, as int2's c2).
     """
     v = np.asarray(v_cycles, dtype=float)
     if v.size < 3:
@@ -53,7 +55,9 @@ def pair_gain(v_cycles, first_sign, vref):
     if not (np.any(s > 0) and np.any(s < 0)):
         raise MeasError("need steps of both DAC signs")
     a1 = (steps[s < 0].mean() - steps[s > 0].mean()) / (2.0 * vref)
-    if not a1 > 0:
+    if not np.isfinite(a1):
+        raise MeasError("integrator gain is not finite")
+    if not signed and not a1 > 0:
         raise MeasError(f"integrator gain {a1:.4g} is not positive: DAC sign or record wrong")
     return float(a1)
 

@@ -20,7 +20,9 @@ def sndr_db(x, fs, f_band, f_sig=None, sig_bins=3, dc_bins=3):
         raise MeasError("record too short for a spectrum")
     if not (0 < f_band <= fs / 2):
         raise MeasError("band must lie between 0 and fs/2")
-    w = np.hanning(n)
+    # the periodic Hann window (the DFT-even one): a coherent sine's leakage stays in its
+    # main lobe (the symmetric np.hanning(n) leaks about -116 dBc into every bin)
+    w = np.hanning(n + 1)[:-1]
     spec = np.abs(np.fft.rfft((x - x.mean()) * w)) ** 2
     kband = int(np.floor(f_band / fs * n))
     if kband <= dc_bins + 2 * sig_bins + 1:

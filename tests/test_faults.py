@@ -20,7 +20,7 @@ def test_patch_says_so_first(patch):
     assert "deliberate test bug" in first
 
 
-PARTS = ("ip", "layout")  # the folders that planted faults patch
+PARTS = ("ip", "layout", "rtl")  # the folders that planted faults patch
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
@@ -31,7 +31,7 @@ def test_patch_applies_to_a_copy_and_changes_it(patch, tmp_path):
 
     def sources():
         return {p.relative_to(copy).as_posix(): p.read_text() for part in PARTS
-                for p in sorted((copy / part).iterdir()) if p.suffix in (".sp", ".py")}
+                for p in sorted((copy / part).iterdir()) if p.suffix in (".sp", ".py", ".sv")}
 
     before = sources()
     run = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy,

@@ -158,6 +158,11 @@ def test_pair_gain_known_and_swapped_sign():
     assert pair_gain(v, 1, VREF) == pytest.approx(0.5)
     with pytest.raises(MeasError):      # the DAC sign taken the wrong way round
         pair_gain(v, -1, VREF)
+    # signed: the coefficient with its sign, both ways round
+    assert pair_gain(v, 1, VREF, signed=True) == pytest.approx(0.5)
+    assert pair_gain(v, -1, VREF, signed=True) == pytest.approx(-0.5)
+    with pytest.raises(MeasError):
+        pair_gain([0.0, float("nan"), 0.1], 1, VREF, signed=True)
 
 
 def test_trim_steps_known():
