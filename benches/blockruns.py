@@ -243,7 +243,7 @@ def int1_coef(env=None):
 def int2_coef(env=None):
     """a2, b2 and c2 with their signs, from the second integrator (benches/int2_coef.sp and
     benches/coef_post.py)."""
-    f = run_deck("benches/int2_coef.sp", "int2_coef", post="benches/coef_post.py --window 8",
+    f = run_deck("benches/int2_coef.sp", "int2_coef", post="benches/coef_post.py --window 10",
                  env=env)
     a2, b2, c2 = need(f, ["a2", "b2", "c2"], "int2_coef")
     return {"a2": a2, "b2": b2, "c2": c2}
