@@ -117,9 +117,15 @@ def step(runs):
         w = read_wrdata(os.path.join(runs, "int1_step", "tt", "step.txt"), ["p2", "rst", "v1p", "v1n"])
     except Exception as exc:  # MeasError
         raise PlotError(str(exc)) from exc
+    t, p2 = w["t"], w["p2"]
+    half = 0.5 * np.max(p2)
+    rises = np.flatnonzero((p2[:-1] < half) & (p2[1:] >= half))
+    if rises.size == 0:
+        raise PlotError("int1_step: no P2 edge")
+    keep = t >= t[rises[-1]] - 0.1e-6          # the last P2: the worst step
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(w["t"] * 1e6, w["v1p"] - w["v1n"], lw=0.8, label="v1 (differential)")
-    ax.plot(w["t"] * 1e6, w["p2"] / max(np.max(w["p2"]), 1e-9), lw=0.5, color="0.6", label="P2")
+    ax.plot(t[keep] * 1e6, (w["v1p"] - w["v1n"])[keep], lw=0.8, label="v1 (differential)")
+    ax.plot(t[keep] * 1e6, p2[keep] / np.max(p2), lw=0.5, color="0.6", label="P2 (scaled)")
     ax.set_xlabel("time, us")
     ax.set_ylabel("V")
     ax.set_title("int1, full-scale step (extracted int1_sc, ota1, cmfb), tt")

@@ -123,3 +123,31 @@ schematic, bias from the bias block (tt / ss_hot / ss_cold / ff_cold):
 Each with `signoff sim signoff/anchorzero.toml BENCH --corner C --schematic -j 1` (ota1_offset
 with `--samples 20`), 2026-12-24. The gain at the swing falls under 60 dB only beyond the
 swing that v1 reaches (at +1.5 V, ss_hot: 53.9 dB).
+
+## The behavioural model and its parameters
+
+`model/modulator.py` runs the loop of the architecture's section 1 cycle by cycle (numba for
+the cycle loop). Each integrator is solved from its charge balance with its OTA's finite gain
+(OTA1's gain falling with its output swing, from a table), its summing node's parasitic, and
+int1's settling in P2 (linear, slew, and the wrong-way jump at P2D). It adds kT/C of every
+sampled capacitor at the corner's temperature, OTA1's input noise as white plus 1/f (from
+.noise: an estimate), OTA1's offset with the gain (Cs1 + Ctrim)/Cs1, the trim array's bit
+weights and polarity, and the comparator's offset and hysteresis. Not modelled: OTA2's, the
+comparator's, the reference's and the CMFB's noise, charge injection, clipping. Estimates that
+come from no run: the summing nodes' parasitics (0.75 and 0.06 pF), OTA1's slew rate
+(15 V/us differential), the wrong-way jump (0.58 of the step), OTA2's gain (60 dB).
+
+The model's benches take every other parameter from block runs in the same command, at the
+same corner and mismatch seed (`benches/blockruns.py` runs the project's own block decks with
+the run's header and netlist; `benches/model_params.py` maps figures to parameters, with its
+reasons, among them the sign with which OTA1's offset enters, derived from int1's wiring):
+
+| bench | block runs | parameters |
+|---|---|---|
+| `model_replay` | int1_coef, ota1_offset, trim_weights, ota1_swing; then the whole modulator (14 cycles, +0.3 V) | a1, Ci1, Cs1, Ctrim, OTA1's offset and gain table, the trim at code 32 |
+| `sndr` | int1_coef, int2_coef, ota1_offset, trim_weights, comp, ota1_swing, ota1_noise | all of the above, a2, b2, c2 (with their signs), Cs2, Cff, comparator offset and hysteresis, OTA1's noise |
+| `cal` (each mismatch draw) | ota1_offset, trim_weights | OTA1's offset, the trim's bit weights, base and polarity, Cs1, Ctrim |
+
+In `cal` the comparator's offset and hysteresis stay at zero (at DC both integrators' gains
+divide them; the ideal-loop check of design review R3 moved the residue's ends by under
+0.07 mV with them) and a1 is the plan's 1/2.

@@ -11,21 +11,21 @@ netlists (capacitance only); every other block from its schematic.
 
 | finding | what shows it | result | run |
 |---|---|---|---|
-| R1: the trim array moved no net charge | `trim`: v1's move per cycle for each of the 64 codes, loop open (each code held two cycles, read in the cycle where the DAC adds VREF) | steps 0.803-0.812 / 0.798-0.806 / 0.797-0.807 / 0.809-0.820 mV, monotonic, LSB 0.806 mV at tt, a1 0.500 (the array moves charge every cycle) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R2: Cff's input entered int2 with the wrong sign | `int2_coef`: a2, b2, c2 with their signs; `mod_dc`: mean of v1 at +0.3 V; planted fault `cff_input_uncrossed` on `int2_feedforward_coefficient` | b2 = +0.0999, a2 = +0.1999-0.2000 at every corner; mean of v1 -6.2 / -6.0 / -6.7 / -6.8 mV (about +300 mV if wrong); the fault's copy gives b2 = -0.1 or -0.0999 at all four corners | CI's whole run on a clean clone of 2971794, 2026-12-24 (in that of ba6a020 the fault's copy stopped at ff_cold: R7) |
-| R3: the half unit's centring was unfounded | `fsm_bench` (offsets -20 to +20 mV at LSB 0.7, 0.8, 0.9 mV, tie counted as no overshoot) | not built (calibration FSM pending); the LSB is now 0.80-0.81 mV (R11) | - |
-| R4: int1's slewing was under-budgeted | `int1_step`: the worst step (u = +FS, y = -VREF, after 6 cycles of reset) with the real neighbours and int2 as load | settle_ns 212 / 252 / 269 / 171 against 400 ns, extracted int1 | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R5: the calibration could count a dead modulator | `startup` (RDY and the bias from an AVDD ramp); `fsm_bench` (BS stuck, RDY late) | RDY before AVDD's 90% instant at every corner, bias settled 1.2 us after it; the FSM is not built | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders) | 29.6 minutes on 8 cores (spec 1551 s, faults 137 s, int1's configuration about 1.5 minutes), exit 0; 202 CPU-minutes of bench runs (mod_dc 58, trim 34, startup 33, mod_fs 16, the rest 61) against 30 minutes and 240 | CI's whole run on a clean clone of 2971794, 2026-12-24 (ba6a020's: 29.6 minutes, 203 CPU-minutes; d858673's, with comment changes only: 31.6 minutes, over the aim, so `ci-time` stays in `signoff/pending`) |
+| R1: the trim array moved no net charge | `trim`: v1's move per cycle for each of the 64 codes, loop open (each code held two cycles, read in the cycle where the DAC adds VREF) | steps 0.803-0.812 / 0.798-0.806 / 0.797-0.807 / 0.809-0.820 mV, monotonic, LSB 0.806 mV at tt, a1 0.500 (the array moves charge every cycle) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R2: Cff's input entered int2 with the wrong sign | `int2_coef`: a2, b2, c2 with their signs; `mod_dc`: mean of v1 at +0.3 V; planted fault `cff_input_uncrossed` on `int2_feedforward_coefficient`; the model (`sndr`) reads c2's sign from `int2_coef`, and planted fault `cff_dac_uncrossed` (Cff's DAC connection uncrossed) on `sndr_m6dbfs` | b2 = +0.0999, a2 = +0.1999-0.2000, c2 = +0.0999 at every corner; mean of v1 -8.0 / -7.5 / -8.3 / -8.7 mV (about +300 mV if wrong); `cff_input_uncrossed`'s copy: b2 = -0.0999 / -0.1000 / -0.1000 / -0.0999; `cff_dac_uncrossed`'s copy: c2 = -0.0999, the model's SNDR at -6 dBFS 21.8 / 43.4 / 25.3 / 24.3 dB | CI's whole run on a clean clone of 108568d, 2026-12-24 |
+| R3: the half unit's centring was unfounded | `fsm_bench`: rtl/cal_fsm.sv on Icarus under cocotb around the model, offsets -20 to +20 mV in 0.05 mV steps at LSB 0.7, 0.8 and 0.9 mV with the half unit and codes 0 and 63 (tie counted as no overshoot), each code checked against a reference search on the same model windows; `cal`: the FSM on the model of each of 20 mismatch draws at every corner; planted fault `fsm_tie_as_overshoot` | residues -0.60..+0.45 / -0.70..+0.45 / -0.75..+0.45 mV at LSB 0.7 / 0.8 / 0.9 mV, failures 0 of 2,449 cases; `cal`: offset after trim at most 0.517 / 0.585 / 0.540 / 0.659 mV (row 1 mV), from -1.66..+1.43 mV before; the fault's copy: 1,796 failures, residues down to -1.15 / -1.25 / -1.35 mV | CI's whole run on a clean clone of 108568d, 2026-12-24 |
+| R4: int1's slewing was under-budgeted | `int1_step`: the worst step (u = +FS, y = -VREF, after 6 cycles of reset) with the real neighbours and int2 as load | settle_ns 212 / 252 / 269 / 171 against 400 ns, extracted int1 | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R5: the calibration could count a dead modulator | `startup` (RDY and the bias from an AVDD ramp); `fsm_bench` special cases: BS stuck at 0 and at 1 for 150 us after start and for good, a +-100 mV offset (the 256 guard), RDY late | RDY before AVDD's 90% instant at every corner, bias settled 1.2 us after it; every special case passes: DONE never rises on a stuck bitstream, and rises only after RDY, 24,654 cycles after it. The stuck case needed a guard that the plan did not list (16 equal BS samples in a row restart the search: `docs/notes/cal-fsm-stuck-bs.md`) | CI's whole run on a clean clone of 108568d, 2026-12-24 |
+| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders); `docs/notes/ci-time.md` | 39.9 minutes on 8 cores (spec 1767 s, faults 527 s), exit 0; about 235 CPU-minutes in the spec stage (trim 39, startup 38, mod_dc 36, model_replay 23, cal 15, sndr 14, the rest 70) and 31 in the faults', against 30 minutes and 240: not met, `ci-time` in `signoff/pending` with four recorded attempts | CI's whole run on a clean clone of 108568d, 2026-12-24 (2971794's, before the model's benches: 29.6 minutes, 202 CPU-minutes) |
 | R7 (landed circuit): ngspice stops at random, Sparse slow at cold | every transient bench finishing at every corner, with breakpoint hints (`benches/hints.inc`) and KLU | every transient ran at every corner but the planted fault's copy of int2_coef at ff_cold ('timestep too small' at 516 ns, 28 ns after CLK's first edge, in its 1 us supply ramp); with corners every 10 ns through the rest of that ramp in int2_coef, every transient and the fault's copy ran at all four corners | CI's whole runs on clean clones of ba6a020 and 2971794, 2026-12-24 |
-| R8 (landed circuit): the CMFB reset tie opens the common-mode loop on every RSTI | `startup` within 50 us at every corner (IB1 and the common modes sampled once a cycle, held 10 cycles); `int1_step` prints the outputs' common mode at the step | startup 7.13 / 7.02 / 6.98 / 7.27 us (was 60.9-61.0, never settled); common mode at the step 1.228 / 1.248 / 1.273 / 1.210 V (1.116 V at ss_cold before) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R9 (landed circuit): the conversion rows' estimator cannot resolve 3 mV | `meas.incremental_estimate` with tests on the ideal loop; `mod_dc` and `mod_fs` print it with the sinc2 estimate beside | +0.3 V: 0.376 / 0.342 / 0.376 / 0.422 mV over a record of 32-48 cycles (sinc2 of 16 beside: 300.0 mV); -0.96 V: 0.276 mV at tt | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R8 (landed circuit): the CMFB reset tie opens the common-mode loop on every RSTI | `startup` within 50 us at every corner (IB1 and the common modes sampled once a cycle, held 10 cycles); `int1_step` prints the outputs' common mode at the step | startup 7.13 / 7.02 / 6.98 / 7.27 us (was 60.9-61.0, never settled); common mode at the step 1.228 / 1.248 / 1.273 / 1.210 V (1.116 V at ss_cold before) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R9 (landed circuit): the conversion rows' estimator cannot resolve 3 mV | `meas.incremental_estimate` with tests on the ideal loop; `mod_dc` and `mod_fs` print it with the sinc2 estimate beside; `model_replay` replays the circuit's bitstream on the model | +0.3 V: 0.310 / 0.274 / 0.337 / 0.358 mV over a record of 16-22 cycles (the sinc2 estimate of the same record: 262.5 mV); -0.96 V: 0.222 mV at tt; the model's v1 within 0.95 / 0.89 / 0.95 / 1.00 % of 1.2 V of the circuit's | CI's whole run on a clean clone of 108568d, 2026-12-24 |
 | R10 (landed circuit): OTA1's flicker noise about 15 times the plan's | `ota1_noise` (.noise, an estimate) and the noise budget in `docs/blocks.md`; project rows `ota1_input_noise`, `ota1_noise_devices`, `poly_resistor_noise` | OTA1 over 10 Hz-2 kHz at the modulator's input 5.86 / 7.10 / 5.13 / 4.74 uV (at most 8.0; 17.1 / 20.5 / 14.8 / 14.0 before the resize), every OTA1 device noisy, rppd at 1.0001 of 4kTR; budget 96.1 / 95.3 / 97.3 / 96.9 dB of dynamic range (schematic runs, docs/blocks.md) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020); the budget: scratch `signoff sim` runs, 2026-12-24 |
-| R11 (landed circuit): the trim step had little room under mismatch | `trim_weights` under 15 fixed-seed mismatch draws at every corner (rows `trim_step_min_mismatch`, `trim_step_max_mismatch`: mean -/+ 3 sigma; `trim_monotonic_mismatch`: every draw) | LSB centred at 0.80-0.81 mV (unit 1.97u, taps VREF/35 from 70 rppd units); smallest step mean - 3 sigma 0.771-0.818 mV, largest mean + 3 sigma 0.791-0.867 mV over the corners, monotonic in all 60 draws | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R12 (landed circuit): the OTA and stability benches biased from an ideal 2.5 uA | `ota1_ac`, `int1_ac`, `int2_ac`, `ota1_noise`, `ota1_swing`, `trim` and `int1_coef` take IB from the bias block (2.50 / 2.61 / 1.86 / 2.54 uA) | int1 margin 79.6 / 80.5 / 79.6 / 78.4 deg, CMFB 93.3 / 93.2 / 93.0 / 93.5 deg; int2 83.6 / 84.4 / 83.8 / 82.7 deg, CMFB 86.6 / 86.7 / 86.5 / 86.4 deg | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R13 (landed circuit): the comparator's rows failed under mismatch | `comp` bisects the thresholds after each full-scale decision: offset and hysteresis, 4 mismatch draws at every corner (rows `comp_offset`, `comp_hysteresis`, `comp_errors_mismatch`) | offset -16.2 to +15.1 mV over the 16 draws (within +-50 mV), hysteresis within +-0.016 mV (the bisection's resolution), no wrong decision | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| R14 (landed circuit): int1's swing near full scale | `mod_fs` and `mod_dc` print v1's held, differential and common-mode peaks apart; `ota1_swing` prints OTA1's gain at +-1.1 V differential (row `ota1_gain_at_swing`) | at -0.96 V, tt: held 1072 mV, 1459 mV differential and 34 mV common mode over all time points; gain at +-1.1 V 83.7 / 79.0 / 85.1 / 84.3 dB, so a1 stays 1/2; at +0.3 V the held peak is 907 mV on the extracted int1 against 608 mV on the schematic (not investigated) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
-| C1: RDY while AVDD is still low | `bias_startup` case 2 (AVDD 0 to 3.3 V in 20 ms): AVDD when RDY rises; case 3: RDY with VREF absent | RDY rises at 2.84 V at every corner, stays low without VREF; rows `rdy_supply_level` and `rdy_needs_vref` met | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in that of ba6a020) |
+| R11 (landed circuit): the trim step had little room under mismatch | `trim_weights` under 15 fixed-seed mismatch draws at every corner (rows `trim_step_min_mismatch`, `trim_step_max_mismatch`: mean -/+ 3 sigma; `trim_monotonic_mismatch`: every draw) | LSB centred at 0.80-0.81 mV (unit 1.97u, taps VREF/35 from 70 rppd units); smallest step mean - 3 sigma 0.771-0.818 mV, largest mean + 3 sigma 0.791-0.867 mV over the corners, monotonic in all 60 draws | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R12 (landed circuit): the OTA and stability benches biased from an ideal 2.5 uA | `ota1_ac`, `int1_ac`, `int2_ac`, `ota1_noise`, `ota1_swing`, `trim` and `int1_coef` take IB from the bias block (2.50 / 2.61 / 1.86 / 2.54 uA) | int1 margin 79.6 / 80.5 / 79.6 / 78.4 deg, CMFB 93.3 / 93.2 / 93.0 / 93.5 deg; int2 83.6 / 84.4 / 83.8 / 82.7 deg, CMFB 86.6 / 86.7 / 86.5 / 86.4 deg | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R13 (landed circuit): the comparator's rows failed under mismatch | `comp` bisects the thresholds after each full-scale decision: offset and hysteresis, 4 mismatch draws at every corner (rows `comp_offset`, `comp_hysteresis`, `comp_errors_mismatch`) | offset -16.2 to +15.1 mV over the 16 draws (within +-50 mV), hysteresis within +-0.016 mV (the bisection's resolution), no wrong decision | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R14 (landed circuit): int1's swing near full scale | `mod_fs` and `mod_dc` print v1's held, differential and common-mode peaks apart; `ota1_swing` prints OTA1's gain at +-1.1 V differential (row `ota1_gain_at_swing`) | at -0.96 V, tt: held 1072 mV, 1459 mV differential and 34 mV common mode over all time points; gain at +-1.1 V 83.7 / 79.0 / 85.1 / 84.3 dB, so a1 stays 1/2; at +0.3 V the held peak is 907 mV on the extracted int1 against 608 mV on the schematic (not investigated) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| C1: RDY while AVDD is still low | `bias_startup` case 2 (AVDD 0 to 3.3 V in 20 ms): AVDD when RDY rises; case 3: RDY with VREF absent | RDY rises at 2.84 V at every corner, stays low without VREF; rows `rdy_supply_level` and `rdy_needs_vref` met; `fsm_bench`: with RDY late, or falling mid-search, the search restarts and DONE rises 24,654 cycles after RDY is back, with the residue within the row (108568d) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
 
 ## Notes on the table
 
@@ -40,20 +40,30 @@ netlists (capacitance only); every other block from its schematic.
   mean of v1 at +0.3 V (near 0 when right, about +0.3 V when wrong) and its peak per side.
   The planted fault `tests/faults/cff_input_uncrossed.patch` takes Cff's input uncrossed, the
   plan's slip: sign-off must see `int2_feedforward_coefficient` fail with it.
-- R3. The tie rule and the search belong to the calibration logic and its bench
-  (`fsm_bench`), not built yet: listed in `signoff/pending`. The trim LSB is set by ratios
-  (Cu/Cs1 x VREF x 4/35, `ip/refgen.sp`, `ip/trimdac.sp`), now in the middle of the row.
+- R3. The tie rule and the search are in the calibration logic (`rtl/cal_fsm.sv`: a tie,
+  ones = 2048 of 4096, keeps the bit) and its bench (`fsm_bench`, `tests/fsm/`), whose every
+  case is also checked against a reference search in Python on the same model windows. The
+  trim LSB is set by ratios (Cu/Cs1 x VREF x 4/35, `ip/refgen.sp`, `ip/trimdac.sp`), in the
+  middle of the row. The planted fault `tests/faults/fsm_tie_as_overshoot.patch` takes a tie
+  as an overshoot: fsm_bench must count failures with it.
 - R4. `int1_step` makes the worst step of the plan (u = +FS, y = -VREF, from reset), with
   the real clock generator, bias, comparator drivers and the second integrator as load, and
   prints `settle_ns`. OTA1's tail follows IB1 x 11; the bias block's IB1 at each corner is
   printed by `bias_startup`.
 - R5. RDY comes from the bias block through a down-shifter and reads 0 with AVDD absent
-  (`ip/lsdn.sp`); the FSM that waits for it is not built yet (pending). `startup` shows RDY
-  and the bias rising from an AVDD ramp.
-- R6. What brought CI from 41 minutes and 271 CPU-minutes to the table's figures: the
-  incremental read-out needs a record of 24-30 cycles (mod_dc and mod_fs, 40 cycles in all,
-  from 94); startup runs 32 us (from 70), since its figures are 7 us; the trim bench runs int1
-  with bench phases and int2 held in reset as its load (about 7-9 minutes a corner, from 18).
+  (`ip/lsdn.sp`); the FSM synchronises it, waits for it, then 64 cycles, and restarts on a
+  window beyond |ones - zeros| = 256. A bitstream stuck for 150 us after start with RDY high
+  passed that guard (88 stuck samples in the first window); 16 equal BS samples in a row now
+  restart the search too (`docs/notes/cal-fsm-stuck-bs.md`). `startup` shows RDY and the bias
+  rising from an AVDD ramp.
+- R6. What brought the transistor rows from 41 minutes and 271 CPU-minutes to 29.6 minutes
+  and 202 (2971794): the incremental read-out needs a short record (mod_dc and mod_fs, now 32
+  cycles in all, from 94); startup runs 32 us (from 70), since its figures are 7 us; the trim
+  bench runs int1 with bench phases and int2 held in reset as its load (about 7-9 minutes a
+  corner, from 18). The model's benches then added about 60 CPU-minutes (model_replay's
+  14-cycle whole-modulator run at each corner, each bench's own block runs, the 80 draws of
+  `cal`, fsm_bench) and their planted faults about 15 more: `docs/notes/ci-time.md` keeps the
+  attempts and where the time goes; the budget stays open (`ci-time`).
 - R7-R14. `docs/notes/`: sim-speed.md (R7), cmfb-reset-startup.md (R8),
   ota1-flicker-noise.md (R10), trim-step-mismatch.md and trim-plate-wiring.md (R11),
   ac-bench-bias-path.md and ac-bench-cmc-servo.md (R12), comp-offset-mismatch.md (R13).
@@ -65,6 +75,6 @@ netlists (capacitance only); every other block from its schematic.
   plan. The bias block's RDY now also needs AVDD above its working level (a divider of AVDD
   against VREF, 2.84 V rising and 2.77 V falling at tt) and VREF present; `bias_startup` ramps
   AVDD over 20 ms and prints the AVDD at which RDY rises (project row `rdy_supply_level`,
-  at least 2.7 V) and RDY with VREF absent (`rdy_needs_vref`). The FSM's part (synchronise
-  rdy, restart the search whenever it falls) is written into the FSM's pending entry. Not yet
-  shown: the whole modulator converting at AVDD = 2.84 V, the lowest level RDY admits.
+  at least 2.7 V) and RDY with VREF absent (`rdy_needs_vref`). The FSM synchronises rdy
+  and restarts the search whenever it falls (`fsm_bench`: RDY late, RDY falling mid-search).
+  Not yet shown: the whole modulator converting at AVDD = 2.84 V, the lowest level RDY admits.

@@ -1,0 +1,38 @@
+# CI's time: the whole .ci/run against 30 minutes and 240 CPU-minutes
+
+The budget: the whole `.ci/run` within 30 minutes on 8 cores and 240 CPU-minutes of benches.
+Every figure below is a whole `.ci/run` on a clean clone (`env HOME= CI=true bash .ci/run`),
+wall time from its start to its end, CPU from the run folders (each run's end less its start,
+summed).
+
+| commit | what it ran | wall | spec stage | faults | bench CPU | note |
+|---|---|---|---|---|---|---|
+| 2971794 | transistor rows only; mod_dc and mod_fs 58 cycles | 29.6 min | 1551 s | 137 s | 202 CPU-min | |
+| d858673 | the same (comment changes) | 31.6 min | 1638 s | 163 s | about 202 | |
+| 874a527 | mod_dc and mod_fs 40 cycles | 34.8 min | | | | other work loaded the machine (load about 10 on 8 cores): not a measure of the budget |
+| 8fc3b3a | with the model's benches (model_replay, sndr, cal), fsm_bench, fsm_flow; mod_dc and mod_fs 32 cycles; int2_coef on bench phases | 37.9 min | 1830 s | 340 s | 243 CPU-min in the spec stage | exit 1: the planted fault cff_dac_uncrossed's copy stopped at ff_cold (int2_coef's operating point, bench phases) |
+| 108568d | the same, int2_coef back on the transistor clock generator | 39.9 min | 1767 s | 527 s | 235 CPU-min in the spec stage, about 31 in the faults' | exit 0, SIGNOFF PASS for both configurations |
+
+Where the time goes (8fc3b3a's spec stage, CPU-minutes): trim 40, startup 40, mod_dc 38,
+model_replay 24, cal 18 (80 draws), int1_step 11, sndr 11, mod_fs 10, int1_ac 9, comp 7,
+ota1_offset 7, int2_ac 6, fsm_bench 5, int2_coef 4, the rest 10. The spec stage runs its
+benches in the order of the locked rows on 8 workers and packed them to within a minute of
+its CPU over 8, so its wall time follows its CPU: 243 CPU-minutes is 30.4 minutes before the
+faults (each reruns its row at that row's corners), int1's configuration and the set-up.
+
+Attempts, each with its figure:
+1. mod_dc and mod_fs from 58 to 40, then 32 cycles (the incremental read-out is exact for any
+   record length): mod_dc 4 x 930 s to 4 x 565 s.
+2. A longer largest internal step in the whole-modulator transients (5 and 10 ns against 2 ns,
+   mod_dc at tt, 40 cycles): 615 and 581 s against 688 s, the same figures; 10-15% is within
+   the machine's spread, not adopted.
+3. startup from a 1 us supply ramp to 21 us instead of a 10 us ramp to 32 us: 376 s against
+   about 490 s at tt, but start-up figures of 8.3-9.6 us (against 7.0-7.3) leave the run's
+   hold margin thin; not adopted.
+4. int2_coef on bench phases with the supplies at their levels (60% of its time, 48 s a run,
+   12 runs with the sndr bench and the planted faults): the fault cff_dac_uncrossed's copy
+   then stopped in its operating point at ff_cold (CI's run of 8fc3b3a); reverted.
+
+What is left: the rows run where the specification puts them (every row at the four corners,
+20 mismatch draws of the calibration at each), and each model bench runs its own block decks
+(no results shared). The budget stays open in `signoff/pending` (ci-time) with these figures.
