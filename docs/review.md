@@ -16,7 +16,7 @@ netlists (capacitance only); every other block from its schematic.
 | R3: the half unit's centring was unfounded | `fsm_bench`: rtl/cal_fsm.sv on Icarus under cocotb around the model, offsets -20 to +20 mV in 0.05 mV steps at LSB 0.7, 0.8 and 0.9 mV with the half unit and codes 0 and 63 (tie counted as no overshoot), each code checked against a reference search on the same model windows; `cal`: the FSM on the model of each of 20 mismatch draws at every corner; planted fault `fsm_tie_as_overshoot` | residues -0.60..+0.45 / -0.70..+0.45 / -0.75..+0.45 mV at LSB 0.7 / 0.8 / 0.9 mV, failures 0 of 2,449 cases; `cal`: offset after trim at most 0.517 / 0.585 / 0.540 / 0.659 mV (row 1 mV), from -1.66..+1.43 mV before; the fault's copy: 1,796 failures, residues down to -1.15 / -1.25 / -1.35 mV | CI's whole run on a clean clone of 108568d, 2026-12-24 |
 | R4: int1's slewing was under-budgeted | `int1_step`: the worst step (u = +FS, y = -VREF, after 6 cycles of reset) with the real neighbours and int2 as load | settle_ns 212 / 252 / 269 / 171 against 400 ns, extracted int1 | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
 | R5: the calibration could count a dead modulator | `startup` (RDY and the bias from an AVDD ramp); `fsm_bench` special cases: BS stuck at 0 and at 1 for 150 us after start and for good, a +-100 mV offset (the 256 guard), RDY late | RDY before AVDD's 90% instant at every corner, bias settled 1.2 us after it; every special case passes: DONE never rises on a stuck bitstream, and rises only after RDY, 24,654 cycles after it. The stuck case needed a guard that the plan did not list (16 equal BS samples in a row restart the search: `docs/notes/cal-fsm-stuck-bs.md`) | CI's whole run on a clean clone of 108568d, 2026-12-24 |
-| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders); `docs/notes/ci-time.md` | 39.9 minutes on 8 cores (spec 1767 s, faults 527 s), exit 0; about 235 CPU-minutes in the spec stage (trim 39, startup 38, mod_dc 36, model_replay 23, cal 15, sndr 14, the rest 70) and 31 in the faults', against 30 minutes and 240: not met, `ci-time` in `signoff/pending` with four recorded attempts | CI's whole run on a clean clone of 108568d, 2026-12-24 (2971794's, before the model's benches: 29.6 minutes, 202 CPU-minutes) |
+| R6: CI time of whole-modulator transients | the whole `.ci/run` and the sum of the bench runs' times (run folders); `docs/notes/ci-time.md` | 39.9 minutes on 8 cores (spec 1767 s, faults 527 s), exit 0; about 235 CPU-minutes in the spec stage (trim 39, startup 38, mod_dc 36, model_replay 23, cal 15, sndr 14, the rest 70) and 31 in the faults', against 30 minutes and 240: not met, `ci-time` in `signoff/pending` with four recorded attempts | CI's whole run on a clean clone of 108568d, 2026-12-24 (897e873's, the same benches: 33.9 minutes; 2971794's, before the model's benches: 29.6 minutes, 202 CPU-minutes) |
 | R7 (landed circuit): ngspice stops at random, Sparse slow at cold | every transient bench finishing at every corner, with breakpoint hints (`benches/hints.inc`) and KLU | every transient ran at every corner but the planted fault's copy of int2_coef at ff_cold ('timestep too small' at 516 ns, 28 ns after CLK's first edge, in its 1 us supply ramp); with corners every 10 ns through the rest of that ramp in int2_coef, every transient and the fault's copy ran at all four corners | CI's whole runs on clean clones of ba6a020 and 2971794, 2026-12-24 |
 | R8 (landed circuit): the CMFB reset tie opens the common-mode loop on every RSTI | `startup` within 50 us at every corner (IB1 and the common modes sampled once a cycle, held 10 cycles); `int1_step` prints the outputs' common mode at the step | startup 7.13 / 7.02 / 6.98 / 7.27 us (was 60.9-61.0, never settled); common mode at the step 1.228 / 1.248 / 1.273 / 1.210 V (1.116 V at ss_cold before) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
 | R9 (landed circuit): the conversion rows' estimator cannot resolve 3 mV | `meas.incremental_estimate` with tests on the ideal loop; `mod_dc` and `mod_fs` print it with the sinc2 estimate beside; `model_replay` replays the circuit's bitstream on the model | +0.3 V: 0.310 / 0.274 / 0.337 / 0.358 mV over a record of 16-22 cycles (the sinc2 estimate of the same record: 262.5 mV); -0.96 V: 0.222 mV at tt; the model's v1 within 0.95 / 0.89 / 0.95 / 1.00 % of 1.2 V of the circuit's | CI's whole run on a clean clone of 108568d, 2026-12-24 |

@@ -12,6 +12,7 @@ summed).
 | 874a527 | mod_dc and mod_fs 40 cycles | 34.8 min | | | | other work loaded the machine (load about 10 on 8 cores): not a measure of the budget |
 | 8fc3b3a | with the model's benches (model_replay, sndr, cal), fsm_bench, fsm_flow; mod_dc and mod_fs 32 cycles; int2_coef on bench phases | 37.9 min | 1830 s | 340 s | 243 CPU-min in the spec stage | exit 1: the planted fault cff_dac_uncrossed's copy stopped at ff_cold (int2_coef's operating point, bench phases) |
 | 108568d | the same, int2_coef back on the transistor clock generator | 39.9 min | 1767 s | 527 s | 235 CPU-min in the spec stage, about 31 in the faults' | exit 0, SIGNOFF PASS for both configurations |
+| 897e873 | the same benches (documents only over 108568d) | 33.9 min | 1543 s | 411 s | | exit 0, SIGNOFF PASS for both; every figure equal to 108568d's: the machine's own spread is about 6 minutes |
 
 Where the time goes (8fc3b3a's spec stage, CPU-minutes): trim 40, startup 40, mod_dc 38,
 model_replay 24, cal 18 (80 draws), int1_step 11, sndr 11, mod_fs 10, int1_ac 9, comp 7,
