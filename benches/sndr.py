@@ -33,7 +33,7 @@ import blockruns as br  # noqa: E402
 from model_params import block_params, ParamError  # noqa: E402
 from meas import MeasError, run_file  # noqa: E402
 from model.modulator import ModelError, run  # noqa: E402
-from model.sndr import sine, sndr_at, sweep, N_FFT, K_SIG  # noqa: E402
+from model.sndr import sine, sndr_at, sweep, sweep_lines, N_FFT, K_SIG  # noqa: E402
 
 BLOCKS = ("int1_coef", "int2_coef", "ota1_offset", "trim_weights", "comp", "ota1_swing",
           "ota1_noise")
@@ -79,9 +79,7 @@ def main():
     except OSError as exc:
         print(f"sndr: {exc}", file=sys.stderr)
         return 1
-    print(f"dr_db = {dr:.2f}")
-    for amp in sorted(res):
-        print(f"sndr_m{-int(amp)}dbfs_db = {res[amp]:.2f}")
+    print("\n".join(sweep_lines(dr, res)))
     return 0
 
 

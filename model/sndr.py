@@ -86,6 +86,13 @@ def sweep(p, seed, amps=SWEEP, with_dr=True):
     return dr, out
 
 
+def sweep_lines(dr, res):
+    """The figures of a sweep as 'name = number' lines: dr_db (when measured) and
+    sndr_mNNdbfs_db for each amplitude."""
+    lines = [] if dr is None else [f"dr_db = {dr:.2f}"]
+    return lines + [f"sndr_m{-int(amp)}dbfs_db = {res[amp]:.2f}" for amp in sorted(res)]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--seed", type=int, default=1)
@@ -96,10 +103,7 @@ def main(argv=None):
     amps = [x for x in SWEEP if x >= -40.0 or not a.ideal]
     dr, res = sweep(p, a.seed, amps, with_dr=not a.ideal)
     print(f"sndr_db = {res[-6.0]:.2f}")
-    if dr is not None:
-        print(f"dr_db = {dr:.2f}")
-    for amp in sorted(res):
-        print(f"sndr_m{-int(amp)}dbfs_db = {res[amp]:.2f}")
+    print("\n".join(sweep_lines(dr, res)))
     return 0
 
 
