@@ -195,11 +195,11 @@ def comp(env=None):
 
 
 def ota1_ac(env=None):
-    """OTA1's DC gain (dB) and unity-gain frequency (Hz) with 1.43 pF a side
-    (benches/ota1_ac.sp; cells bias, ota1)."""
+    """OTA1's DC gain (dB), unity-gain frequency (Hz) with 1.43 pF a side, and its reference
+    current IB1 (A) from the bias block (benches/ota1_ac.sp; cells bias, ota1, cmfb)."""
     f = run_deck("benches/ota1_ac.sp", "ota1_ac", env=env)
-    gain, ugf = need(f, ["dc_gain_db", "ugf_mhz"], "ota1_ac")
-    return {"gain_db": gain, "ugf": ugf * 1e6}
+    gain, ugf, ib = need(f, ["dc_gain_db", "ugf_mhz", "ib_ua"], "ota1_ac")
+    return {"gain_db": gain, "ugf": ugf * 1e6, "ib": ib * 1e-6}
 
 
 def ota1_swing(env=None):
@@ -212,6 +212,20 @@ def ota1_swing(env=None):
     table = []
     for vname, gname in pts:
         v, g = need(f, [vname, gname], "ota1_swing")
+        table.append((v * 1e-3, g))
+    table.sort()
+    return {"vod": [t[0] for t in table], "gain_db": [t[1] for t in table]}
+
+
+def ota2_swing(env=None):
+    """OTA2's DC gain (dB) against its differential output (V), from
+    benches/ota2_swing.sp (cells bias, ota2): a table sorted by the output."""
+    f = run_deck("benches/ota2_swing.sp", "ota2_swing", env=env)
+    pts = [("vod0_mv", "gain0_db")] + [(f"vod_{s}_mv", f"gain_{s}_db") for s in (
+        "sw550", "sw1100", "sw1500", "swm550", "swm1100", "swm1500")]
+    table = []
+    for vname, gname in pts:
+        v, g = need(f, [vname, gname], "ota2_swing")
         table.append((v * 1e-3, g))
     table.sort()
     return {"vod": [t[0] for t in table], "gain_db": [t[1] for t in table]}
@@ -232,12 +246,13 @@ def ota1_noise(env=None):
 
 
 def int1_coef(env=None):
-    """a1 with its sign, from the first integrator (benches/int1_coef.sp, the deck of
+    """a1 with its sign, and the output's wrong-way jump at P2D as a fraction of the
+    cycle's step, from the first integrator (benches/int1_coef.sp, the deck of
     signoff/int1.toml, where int1 is one drawn cell; here int1 is ip/int1.sp joining the
     netlist's int1_sc, ota1 and cmfb, as in every whole-modulator bench)."""
     f = run_deck("benches/int1_coef.sp", "int1_coef", env=env, levels=("ip/int1.sp",))
-    (a1,) = need(f, ["a1"], "int1_coef")
-    return {"a1": a1}
+    a1, jump = need(f, ["a1", "jump"], "int1_coef")
+    return {"a1": a1, "jump": jump}
 
 
 def int2_coef(env=None):

@@ -9,7 +9,11 @@ int1_coef: the drawn first integrator's DAC coefficient a1 = Cs1/Ci1 (signoff/in
 * where dv1 is the change of v1 = OUTP - OUTN over one P2, read in the P1 phases around it.
 * u and the trim array's charge cancel in the difference; the drawn Cs1 and Ci1 (with the
 * wiring that each plate carries) set a1, to within OTA1's finite gain (about 0.03%).
-* Figures: a1, v1_c1 .. v1_c3 (v1 after cycles 1-3, V), vref (the level read, V).
+* Figures: a1, v1_c1 .. v1_c3 (v1 after cycles 1-3, V), vref (the level read, V), and jump:
+* the output's wrong-way jump when cycle 2's bottom plates switch (P2D), v1's extreme against
+* the cycle's step over the 40 ns after P2 rises, over that step (the behavioural model's
+* int1_jump, design review R17; the capacitive divide of Cs1's step by Ci1 and the output's
+* load, with the OTA's first few nanoseconds in it).
 * Phases (AVDD level, 1 ns edges, 100 ohm), 976.5625 ns cycle as benches/int1_ac.sp: P1 high
 * until 238 ns and from 738.6 ns, P1D until 241 ns and from 741.6 ns, P2 250..726 ns, P2D
 * 253..729 ns; B = P2D of even cycles, A = P2D of odd cycles. Reset (RST) until 0.8 cycle, in
@@ -102,7 +106,19 @@ let v1_c1 = v1p_c1 - v1n_c1
 let v1_c2 = v1p_c2 - v1n_c2
 let v1_c3 = v1p_c3 - v1n_c3
 let a1 = ((v1_c2 - v1_c1) - (v1_c3 - v1_c2)) / (2*vref)
+* the jump: v1 just before cycle 2's P2 (2198 ns) and its extremes from P2's rise (2203 ns)
+* over 40 ns; the step of cycle 2 is v1_c2 - v1_c1, the jump the extreme against its sign
+let v1d = v(v1p) - v(v1n)
+meas tran v1_pre find v1d at=2198n
+meas tran v1_max max v1d from=2203n to=2243n
+meas tran v1_min min v1d from=2203n to=2243n
+let step2 = v1_c2 - v1_c1
+let jump = (v1_pre - v1_min) / step2
+if step2 < 0
+  let jump = (v1_max - v1_pre) / (-step2)
+end
 echo "a1 = $&a1"
+echo "jump = $&jump"
 echo "v1_c1 = $&v1_c1"
 echo "v1_c2 = $&v1_c2"
 echo "v1_c3 = $&v1_c3"

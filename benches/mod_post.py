@@ -22,7 +22,10 @@ ratio error barely enters). Prints:
   v1_peak_cm_mv   largest excursion of the outputs' common mode from 1.2 V over the record
   v1_peak_side_mv largest excursion of either int1 output from 1.2 V over the record
   record_cycles, record_start, cycles
-Usage: python3 benches/mod_post.py --vin VOLTS --start K --n N --span S [--file mod.txt]
+The waveform must reach the deck's stop time, --ncyc cycles of 976.5625 ns (the deck's .param
+ncyc; tests/test_netlists.py holds the two equal), or the script fails: a run cut short is no
+record.
+Usage: python3 benches/mod_post.py --vin VOLTS --ncyc C --start K --n N --span S [--file mod.txt]
 """
 
 import argparse
@@ -34,17 +37,20 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
+                  check_end,
                   bits_from_levels, bit_density, sinc2_estimate, incremental_estimate,
                   record_end)
 
 VREF = 1.2
 VCMO = 1.2
 A1 = 0.5      # Cs1/Ci1 (architecture section 2); enters only with v1's change over the record
+TCK = 976.5625e-9   # the decks' clock period, s
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--vin", type=float, required=True, help="differential DC input, V")
+    ap.add_argument("--ncyc", type=int, required=True, help="cycles the deck runs")
     ap.add_argument("--start", type=int, required=True, help="first cycle of the record")
     ap.add_argument("--n", type=int, required=True, help="least record length, cycles")
     ap.add_argument("--span", type=int, required=True, help="cycles the end may move")
@@ -54,6 +60,7 @@ def main():
         dvdd = run_env("dvdd")
         w = read_wrdata(run_file(args.file), ["clk", "bs", "v1p", "v1n"])
         t = w["t"]
+        check_end(t, args.ncyc * TCK, args.file)
         falls = edge_times(t, w["clk"], dvdd / 2, rising=False)
         if falls.size < 3:
             raise MeasError(f"{falls.size} clock falls")

@@ -31,8 +31,16 @@ bench to print. How each figure becomes a parameter:
                       not the bench's 1.43 pF).
   ota1_sw, ota1_kf    ota1_noise (an estimate from .noise)
   temp                the corner's temperature (kT/C)
-Not from a block run (Params' defaults, estimates stated there): Cp1, Cp2, Ci2, OTA2's gain,
-int1's slew rate and wrong-way jump, int2's settling.
+  ci1                 Cs1/|a1| whenever Cs1 comes from trim_weights (a1 from int1_coef, else
+                      the plan's 1/2): the capacitor corner moves Cs1 and Ci1 together
+  int1_jump           int1_coef jump (the extracted int1's wrong-way jump at P2D)
+  int1_slew           TAIL_RATIO x ota1_ac ib_ua (OTA1's tail, 11 x IB1 by ip/ota1.sp's
+                      mirror) over SLEW_LOAD a side: a folded cascode slews each side with
+                      I_tail/2, so the differential rate is I_tail/C (architecture section 5);
+                      the load is the plan's estimate
+  ota2_gain, ota2_swing  ota2_swing's gain at zero output and its table against the swing
+Not from a block run (Params' defaults, estimates stated there): Cp1, Cp2, Ci2, int2's
+settling, and the slew's load.
 """
 
 import dataclasses
@@ -48,6 +56,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model.modulator import Params  # noqa: E402
 import blockruns  # noqa: E402
 from meas import run_env  # noqa: E402
+
+
+TAIL_RATIO = 11.0     # OTA1's tail XMT (66u/2u) over its reference diode XMB0 (6u/2u), ip/ota1.sp
+SLEW_LOAD = 1.85e-12  # F a side that int1's output slews in P2 (Model's int1_slew note), estimate
 
 
 class ParamError(ValueError):
@@ -88,6 +100,14 @@ def from_blocks(figs, temp_c):
         kw["a1"] = a1
         kw["ci1"] = cs1 / abs(a1)
         src["a1"] = src["ci1"] = "int1_coef"
+        jump = _finite(figs["int1_coef"]["jump"], "jump")
+        if not 0.0 <= jump < 1.0:
+            raise ParamError(f"int1's wrong-way jump {jump}: a fraction of the step, 0..1")
+        kw["int1_jump"] = jump
+        src["int1_jump"] = "int1_coef"
+    elif "trim_weights" in figs:
+        kw["ci1"] = cs1 / abs(p.a1)
+        src["ci1"] = "trim_weights (Cs1 over the plan's a1)"
     if "int2_coef" in figs:
         f = figs["int2_coef"]
         for name in ("a2", "b2", "c2"):
@@ -139,6 +159,23 @@ def from_blocks(figs, temp_c):
         kw["int1_tau"] = 1.0 / (2 * math.pi * fc)
         kw["ota1_nbw"] = math.pi / 2 * fc
         src["int1_tau"] = src["ota1_nbw"] = "ota1_ac (estimate)"
+    if "ota1_ac" in figs and "ib" in figs["ota1_ac"]:
+        ib = _finite(figs["ota1_ac"]["ib"], "ib")
+        if not ib > 0:
+            raise ParamError(f"IB1 = {ib}")
+        kw["int1_slew"] = TAIL_RATIO * ib / SLEW_LOAD
+        src["int1_slew"] = "ota1_ac ib (tail over the plan's load, estimate)"
+    if "ota2_swing" in figs:
+        f = figs["ota2_swing"]
+        vod = [_finite(v, "swing") for v in f["vod"]]
+        gdb = [_finite(g, "gain") for g in f["gain_db"]]
+        k0 = min(range(len(vod)), key=lambda i: abs(vod[i]))
+        if abs(vod[k0]) > 0.05:
+            raise ParamError(f"ota2_swing has no point near zero output ({vod})")
+        g0 = gdb[k0]
+        kw["ota2_gain"] = 10 ** (g0 / 20)
+        kw["ota2_swing"] = tuple((v, 10 ** ((g - g0) / 20)) for v, g in zip(vod, gdb))
+        src["ota2_gain"] = src["ota2_swing"] = "ota2_swing"
     if "ota1_noise" in figs:
         kw["ota1_sw"] = _finite(figs["ota1_noise"]["sw"], "sw")
         kw["ota1_kf"] = _finite(figs["ota1_noise"]["kf"], "kf")
@@ -149,15 +186,27 @@ def from_blocks(figs, temp_c):
 
 
 def describe(p, src):
-    """Lines 'param_NAME = value' for the parameters taken from block runs (SI units), for a
-    bench's log; the sources in a comment line."""
+    """Lines 'param_NAME = value' for every scalar parameter of the model (SI units), for a
+    bench's log, then comment lines: the tables (swing V: gain factor) and, for every
+    parameter, the block run it came from or 'plan' (Params' default: the plan's value or a
+    stated estimate)."""
     lines = []
-    for name in sorted(src):
+    names = [f.name for f in dataclasses.fields(p)]
+    for name in names:
         v = getattr(p, name)
-        if isinstance(v, tuple):
+        if isinstance(v, tuple) or v is None:
             continue
-        lines.append(f"param_{name} = {float(v):.6g}")
-    lines.append("# parameters from: " + ", ".join(f"{k} <- {v}" for k, v in sorted(src.items())))
+        if math.isfinite(float(v)):
+            lines.append(f"param_{name} = {float(v):.6g}")
+        else:
+            lines.append(f"# {name}: {float(v)} (none)")
+    for name in names:
+        v = getattr(p, name)
+        if isinstance(v, tuple) and v and isinstance(v[0], tuple):
+            pts = ", ".join(f"{a:+.3f} V: {b:.4g}" for a, b in v)
+            lines.append(f"# {name}: {pts}")
+    lines.append("# parameters from: " + ", ".join(
+        f"{name} <- {src.get(name, 'plan')}" for name in names))
     return lines
 
 

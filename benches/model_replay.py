@@ -31,12 +31,14 @@ import numpy as np  # noqa: E402
 import blockruns as br  # noqa: E402
 from model_params import block_params, ParamError  # noqa: E402
 from meas import (MeasError, run_env, run_file, read_wrdata, cycle_record,  # noqa: E402
-                  replay_error)
+                  replay_error, check_end)
 from model.modulator import ModelError, run, ideal_params  # noqa: E402
 
 VIN = 0.3          # the deck's differential input, V
 CODE = 32          # the deck's trim code (TRIM5 = 1)
 K0 = 3             # the last cycle with int1 reset (RSTI released at 4.25 cycles)
+NCYC = 14          # the deck's .param ncyc (tests/test_netlists.py holds the two equal)
+TCK = 976.5625e-9  # s
 FULL_SCALE = 1.2   # V
 BLOCKS = ("int1_coef", "ota1_offset", "trim_weights", "ota1_swing")
 
@@ -48,6 +50,7 @@ def main():
         br.run_deck("benches/model_replay.sp", "modulator")
         w = read_wrdata(os.path.join(run_file("blocks"), "modulator", "mod.txt"),
                         ["clk", "bs", "v1p", "v1n"])
+        check_end(w["t"], NCYC * TCK, "the modulator's mod.txt")
         bits, v1 = cycle_record(w["t"], w["clk"], w["bs"], w["v1p"], w["v1n"], dvdd)
         if bits.size < K0 + 9:
             raise MeasError(f"{bits.size} cycles read, the replay needs {K0 + 9}")

@@ -9,10 +9,12 @@ startup: self-biased start-up of the whole modulator from an AVDD ramp
 *   t_ready_us  the latest of the four (the start-up row)
 * IB1 and the common modes are sampled once a cycle, 10 ns before CLK rises (their ripple
 * within a cycle is the switching, not the start-up); the final samples are the run's last,
-* and each figure must hold for 10 cycles before the run's end or the post script fails.
-* The run ends at 32 us, 23 us after AVDD's 90%: it shows figures up to 13 us (10 cycles of
-* hold after them), and a slower start fails the post script rather than passing. Runs of this
-* deck to 40 us (schematic, 2026-12-24): 7.08-7.49 us at the four corners.
+* and each figure must hold for 6 cycles before the run's end or the post script fails.
+* The run ends at 24 us, 15 us after AVDD's 90%: it shows figures up to 9.1 us (6 cycles of
+* hold after them), and a slower start fails the post script rather than passing (so does a
+* waveform that ends before 24 us). Runs of this deck to 40 us (schematic, 2026-12-24):
+* 7.08-7.49 us at the four corners; CI's run of 108568d (32 us): 7.27 us at ff_cold, the
+* latest. 24 us rather than 32 (design review R22): the start-up figure is read early.
 .include ip/int1.sp
 .include ip/int2.sp
 .include ip/modulator.sp
@@ -51,7 +53,7 @@ XDUT avdd 0 dvdd 0 vref inp inn clk rsti cal trim0 trim1 trim2 trim3 trim4 trim5
 * breakpoint hints (the transistor clock generator's edges)
 .param tedge={0.5*tck}
 .include benches/hints.inc
-.tran 2n 32u
+.tran 2n 24u
 .save v(avdd) v(rdy) v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(clk)
 .control
 set num_threads=1

@@ -12,7 +12,8 @@ each cycle (refresh charge, switch injection), and the switching OTA kicks the I
 by about 8 mV peak to peak (startup at tt), so a band on every time point would measure that
 ripple, not the settling. The final values are the last such samples; the settling instant
 is interpolated between the samples, and each must then hold for HOLD_CYCLES samples before
-the run's end, or the script fails (a run too short to show settling is not a figure).
+the run's end, or the script fails (a run too short to show settling is not a figure); so
+does a waveform that ends before the deck's stop time T_STOP.
 CM_SAMPLE_LEAD is that 10 ns.
 """
 
@@ -22,10 +23,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
-                  sampled_settle)
+                  sampled_settle, check_end)
 
 CM_SAMPLE_LEAD = 10e-9
-HOLD_CYCLES = 10
+HOLD_CYCLES = 6
+T_STOP = 24e-6      # the deck's .tran stop time (tests/test_netlists.py holds the two equal)
 
 
 def main():
@@ -34,6 +36,7 @@ def main():
         w = read_wrdata(run_file("startup.txt"),
                         ["avdd", "rdy", "ib1", "v1p", "v1n", "v2p", "v2n", "clk"])
         t = w["t"]
+        check_end(t, T_STOP, "startup.txt")
         up = edge_times(t, w["avdd"], 0.9 * vdd, rising=True)
         if up.size == 0:
             raise MeasError("AVDD never reaches 90%")

@@ -20,19 +20,21 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from meas import (run_env, run_file, MeasError, read_wrdata, edge_times, sample_at,  # noqa: E402
-                  trim_from_pairs, trim_steps)
+                  trim_from_pairs, trim_steps, check_end)
 
 VREF = 1.2
 NCODE = 64
 FIRST = 22           # code 0's first cycle: 2 reset and 20 settling cycles before it
 T_END = -0.01        # sampling instant, in cycles from CLK's fall
 TCK = 976.5625e-9
+NCYC_RUN = 150.2     # the deck's .tran stop in cycles (tests/test_netlists.py holds the two equal)
 
 
 def main():
     try:
         dvdd = run_env("dvdd")
         w = read_wrdata(run_file("trim.txt"), ["clk", "v1p", "v1n"])
+        check_end(w["t"], NCYC_RUN * TCK, "trim.txt")
         falls = edge_times(w["t"], w["clk"], dvdd / 2, rising=False)
         # falls[j] ends cycle j; the codes need the ends of cycles FIRST - 1 .. FIRST + 127
         last = FIRST + 2 * NCODE - 1

@@ -5,7 +5,7 @@ garbled or out of range); a figure is never made up from a bad input.
 """
 
 from .errors import MeasError
-from .wave import read_wrdata, sample_at, edge_times
+from .wave import read_wrdata, sample_at, edge_times, check_end
 from .bitstream import bits_from_levels, bit_density, sinc2_estimate, sinc2_weights
 from .spectrum import sndr_db
 from .offset import (offset_from_bits, trim_steps, slope_per_cycle, pair_gain,
@@ -16,7 +16,7 @@ from .incremental import incremental_estimate, record_end
 from .replay import cycle_record, replay_error
 
 __all__ = [
-    "MeasError", "read_wrdata", "sample_at", "edge_times", "bits_from_levels",
+    "MeasError", "read_wrdata", "sample_at", "edge_times", "check_end", "bits_from_levels",
     "bit_density", "sinc2_estimate", "sinc2_weights", "sndr_db", "offset_from_bits",
     "trim_steps", "slope_per_cycle", "pair_gain", "trim_from_pairs", "trim_offsets_from_ac",
     "settle_time",

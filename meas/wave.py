@@ -54,6 +54,21 @@ def read_wrdata(path, names):
     return out
 
 
+def check_end(t, t_stop, what="the waveform"):
+    """Raise MeasError unless the waveform reaches the deck's stop time t_stop (within a
+    millionth): a run cut short (a stop, a file cut at a line boundary) ends earlier, and its
+    figures would come from fewer cycles than the deck ran."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2:
+        raise MeasError(f"{what}: fewer than two points")
+    if not (math.isfinite(t_stop) and t_stop > 0):
+        raise MeasError(f"{what}: a positive stop time is needed, not {t_stop!r}")
+    if t[-1] < t_stop * (1.0 - 1e-6):
+        raise MeasError(f"{what} ends at {t[-1] * 1e6:.4f} us, the deck runs to "
+                        f"{t_stop * 1e6:.4f} us: cut short")
+    return float(t[-1])
+
+
 def sample_at(t, v, instants):
     """Linear interpolation of v(t) at each instant; every instant must lie inside t."""
     t = np.asarray(t, dtype=float)

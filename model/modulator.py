@@ -120,6 +120,11 @@ class Params:
     ota1_swing: tuple | None = ((-1.5, 0.0610), (-1.1, 0.684), (0.0, 1.0), (1.1, 0.684),
                                 (1.5, 0.0610))
     ota2_gain: float = 1000.0  # OTA2 DC gain, V/V: 60 dB, an assumption (no bench measures it)
+    # OTA2's gain against its differential output, as ota1_swing; None = flat
+    ota2_swing: tuple | None = None
+    # ---- the integrators' state clamps (across Ci): largest |v| differential, V; inf = none ----
+    v1_clip: float = math.inf
+    v2_clip: float = math.inf
     # ---- int1's settling in P2 ----
     int1_tau: float = 23e-9    # linear settling time constant, s (architecture section 5)
     int1_slew: float = 15e6    # slew rate at the output, differential, V/s: I_tail/2 = 13.75 uA a side into ~1.85 pF, estimate
@@ -167,17 +172,24 @@ class Params:
             v = getattr(self, name)
             if not _is_real(v) or math.isnan(v) or not v > 0:
                 raise ModelError(f"{name} = {v!r} must be positive (inf: ideal)")
-        if self.ota1_swing is not None:
+        for name in ("ota1_swing", "ota2_swing"):
+            tab = getattr(self, name)
+            if tab is None:
+                continue
             try:
-                t = np.asarray(self.ota1_swing, dtype=float)
+                t = np.asarray(tab, dtype=float)
             except (TypeError, ValueError):
-                raise ModelError("ota1_swing must be pairs (swing V, gain factor)") from None
+                raise ModelError(f"{name} must be pairs (swing V, gain factor)") from None
             if t.ndim != 2 or t.shape[1] != 2 or t.shape[0] < 1:
-                raise ModelError("ota1_swing must be pairs (swing V, gain factor)")
+                raise ModelError(f"{name} must be pairs (swing V, gain factor)")
             if not np.all(np.isfinite(t)) or np.any(t[:, 1] <= 0):
-                raise ModelError("ota1_swing: finite swings and positive gain factors")
+                raise ModelError(f"{name}: finite swings and positive gain factors")
             if np.any(np.diff(t[:, 0]) <= 0):
-                raise ModelError("ota1_swing: swings must rise strictly")
+                raise ModelError(f"{name}: swings must rise strictly")
+        for name in ("v1_clip", "v2_clip"):
+            v = getattr(self, name)
+            if not _is_real(v) or math.isnan(v) or not v > 0:
+                raise ModelError(f"{name} = {v!r} must be positive (inf: no clamp)")
         w = np.asarray(self.trim_w, dtype=float) if _is_seq(self.trim_w) else None
         if w is None or w.shape != (6,) or not np.all(np.isfinite(w)):
             raise ModelError("trim_w must be six finite bit weights (V)")
@@ -302,7 +314,7 @@ def _loop(u, tv, n1, n2, e1, yin, replay, rst, v1_0, v2_0,
           a1, a2, b2, c2, vref,
           ci1, cp1, csum1, g1v0, g1dv, g1f, g1inv, tau1, slew1, t1, jump1,
           ci2, cp2, csum2, g2v0, g2dv, g2f, g2inv, tau2, slew2, t2, jump2,
-          cvos, chyst):
+          cvos, chyst, clip1, clip2):
     n = u.size
     bits = np.empty(n, dtype=np.int8)
     v1r = np.empty(n)
@@ -331,7 +343,13 @@ def _loop(u, tv, n1, n2, e1, yin, replay, rst, v1_0, v2_0,
             vstar = _solve(j2 - qb, r2t, g2v0, g2dv, g2f, g2inv)
             vst = v2h - jump2 * (vstar - v2h)
             v2 = vstar - _settle_err(vstar - vst, tau2, slew2, t2)
-            vx = (qb - j2 + v2) / r2t
+            if abs(v2) > clip2:
+                # the clamp across Ci2 takes the excess charge: OTA2 keeps its summing node
+                # at its own input, v2 stays at the clamp's level
+                v2 = clip2 if v2 > 0 else -clip2
+                vx = 0.0 - _f_of(v2, g2v0, g2dv, g2f, g2inv)
+            else:
+                vx = (qb - j2 + v2) / r2t
             qb = r2i * vx - v2
         v2h = _solve(-qb, r2i, g2v0, g2dv, g2f, g2inv)   # its rest in P2 (OTA2 settles in P2)
         # ---- P2 rise: the comparator (or the replayed bit) ----
@@ -354,7 +372,12 @@ def _loop(u, tv, n1, n2, e1, yin, replay, rst, v1_0, v2_0,
             vstar = _solve(r1t * e - qa + j1, r1t, g1v0, g1dv, g1f, g1inv)
             vst = vh - jump1 * (vstar - vh)
             v1 = vstar - _settle_err(vstar - vst, tau1, slew1, t1)
-            vx = (qa - j1 + v1) / r1t
+            if abs(v1) > clip1:
+                # the clamp across Ci1 takes the excess charge (as int2's above)
+                v1 = clip1 if v1 > 0 else -clip1
+                vx = e - _f_of(v1, g1v0, g1dv, g1f, g1inv)
+            else:
+                vx = (qa - j1 + v1) / r1t
             qa = r1i * vx - v1
         bits[k] = yk
         v1r[k] = v1
@@ -464,7 +487,7 @@ def run(p, u, code, seed, y=None, v1_0=0.0, v2_0=0.0, noise=True, rst=None):
         rsta = r.astype(np.bool_)
     n1, n2, e1 = noise_sources(p, n, seed, noise)
     g1 = gain_table(p.ota1_gain, p.ota1_swing, p.vref)
-    g2 = gain_table(p.ota2_gain, None, p.vref)
+    g2 = gain_table(p.ota2_gain, p.ota2_swing, p.vref)
     csum1 = p.cs1 + p.ctrim + p.ci1 + p.cp1
     csum2 = p.cs2 + p.cff + p.ci2 + p.cp2
     return _loop(ua, tv, n1, n2, e1, yin, replay, rsta, float(v1_0), float(v2_0),
@@ -473,7 +496,7 @@ def run(p, u, code, seed, y=None, v1_0=0.0, v2_0=0.0, noise=True, rst=None):
                  float(p.int1_slew), float(p.int1_t), float(p.int1_jump),
                  float(p.ci2), float(p.cp2), float(csum2), *g2, float(p.int2_tau),
                  float(p.int2_slew), float(p.int2_t), float(p.int2_jump),
-                 float(p.comp_vos), float(p.comp_hyst))
+                 float(p.comp_vos), float(p.comp_hyst), float(p.v1_clip), float(p.v2_clip))
 
 
 def main():

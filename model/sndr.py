@@ -10,6 +10,10 @@ signal's bins.)
 
 dr_db(): the dynamic range, as documented there.
 
+over_seeds(), dr_over_seeds(): the SNDR at -6 dBFS and the dynamic range of several fixed
+noise seeds, with their mean and spread: one seed's noise moves the DR by about +-1 dB
+(design review R17), so the rows read the mean.
+
     python3 model/sndr.py [--seed N] [--ideal]   prints, as name = number, the SNDR at
         -6 dBFS (sndr_db), the dynamic range (dr_db) and the sweep's SNDRs (sndr_mNNdbfs_db)
         of the nominal parameters (Params()) or of the ideal loop
@@ -71,6 +75,33 @@ def dr_db(p, seed, amps=DR_AMPS, code=32):
         raise ModelError(f"SNDR rises {slope:.2f} dB/dB over {amps.min()}..{amps.max()} "
                          "dBFS: no slope-1 part to extrapolate")
     return float(np.mean(s - amps)), s
+
+
+def _seed_list(seeds):
+    seeds = [int(x) for x in seeds]
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds):
+        raise ModelError(f"seeds {seeds}: two or more different seeds are needed")
+    return seeds
+
+
+def over_seeds(p, seeds, amp=-6.0, code=32):
+    """The SNDR at `amp` dBFS for each seed in `seeds` (two or more), and lines 'name =
+    number': sndr_db (their mean), sndr_db_min, sndr_db_max, noise_seeds (how many),
+    seed_first, seed_last."""
+    seeds = _seed_list(seeds)
+    sn = np.array([sndr_at(p, amp, sd, code) for sd in seeds])
+    return sn, [f"sndr_db = {sn.mean():.2f}", f"sndr_db_min = {sn.min():.2f}",
+                f"sndr_db_max = {sn.max():.2f}", f"noise_seeds = {len(seeds)}",
+                f"seed_first = {seeds[0]}", f"seed_last = {seeds[-1]}"]
+
+
+def dr_over_seeds(p, seeds, code=32):
+    """The dynamic range (dr_db) for each seed, and lines dr_db (their mean), dr_db_min,
+    dr_db_max. Raises ModelError when any seed's sweep has no slope-1 part."""
+    seeds = _seed_list(seeds)
+    dr = np.array([dr_db(p, sd, code=code)[0] for sd in seeds])
+    return dr, [f"dr_db = {dr.mean():.2f}", f"dr_db_min = {dr.min():.2f}",
+                f"dr_db_max = {dr.max():.2f}"]
 
 
 def sweep(p, seed, amps=SWEEP, with_dr=True):

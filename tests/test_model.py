@@ -447,3 +447,61 @@ def test_reset_restarts_the_loop_and_keeps_the_offset():
         run(IDEAL, u, 0, 1, rst=rst[:-1])
     with pytest.raises(ModelError):
         run(IDEAL, u, 0, 1, rst=2 * rst)
+
+
+def _recovery(v1, v2, lim1, lim2, end):
+    """Cycles after `end` until |v1| and |v2| stay within 1.05 times their limits."""
+    ok = (np.abs(v1) <= 1.05 * lim1) & (np.abs(v2) <= 1.05 * lim2)
+    for k in range(end, ok.size):
+        if ok[k:].all():
+            return k - end
+    return None
+
+
+def test_state_clamps_bound_the_integrators_and_recover():
+    """+1.4 V (beyond the +-1.2 V full scale) for 64 cycles, then +0.3 V: with the clamps
+    across Ci1 and Ci2 at 1.5 V, |v1| and |v2| never pass 1.5 V and the loop is back inside
+    its +0.3 V swing within 8 cycles; without them v2 runs beyond 10 V and has not recovered
+    40 cycles later."""
+    u = np.r_[np.full(40, 0.3), np.full(64, 1.4), np.full(60, 0.3)]
+    ref_b, ref1, ref2 = run(Params(), np.full(u.size, 0.3), 32, 1)
+    lim1, lim2 = np.abs(ref1).max(), np.abs(ref2).max()
+    pc = dataclasses.replace(Params(), v1_clip=1.5, v2_clip=1.5)
+    _, v1, v2 = run(pc, u, 32, 1)
+    assert np.abs(v1).max() <= 1.5 + 1e-12 and np.abs(v2).max() <= 1.5 + 1e-12
+    assert np.abs(v2).max() > 1.45          # the clamp was reached
+    rec = _recovery(v1, v2, lim1, lim2, 104)
+    assert rec is not None and rec <= 8
+    _, w1, w2 = run(Params(), u, 32, 1)
+    assert np.abs(w2).max() > 10.0
+    rec0 = _recovery(w1, w2, lim1, lim2, 104)
+    assert rec0 is None or rec0 > 40
+
+
+def test_a_clamp_only_on_int2_acts_on_int2():
+    u = np.r_[np.full(10, 0.3), np.full(30, -1.4)]
+    _, v1, v2 = run(dataclasses.replace(Params(), v2_clip=1.0), u, 32, 1)
+    assert np.abs(v2).max() <= 1.0 + 1e-12 and np.abs(v1).max() > 1.0
+
+
+@pytest.mark.parametrize("kw", [dict(v1_clip=0.0), dict(v2_clip=-1.0),
+                                dict(v1_clip=float("nan")), dict(ota2_swing=((0.0, -1.0),))])
+def test_garbled_clamps_and_ota2_table_raise(kw):
+    with pytest.raises(ModelError):
+        run(dataclasses.replace(Params(), **kw), np.zeros(4), 32, 1)
+
+
+def test_noise_rows_over_seeds_are_the_mean_and_spread():
+    from model.sndr import over_seeds
+    p = Params()
+    sn, lines = over_seeds(p, [3, 4, 5])
+    each = [sndr_at(p, -6.0, s) for s in (3, 4, 5)]
+    figs = dict(ln.split(" = ") for ln in lines)
+    assert float(figs["sndr_db"]) == pytest.approx(np.mean(each), abs=0.006)
+    assert float(figs["sndr_db_min"]) == pytest.approx(min(each), abs=0.006)
+    assert float(figs["sndr_db_max"]) == pytest.approx(max(each), abs=0.006)
+    assert max(each) > min(each)             # the seeds differ
+    assert figs["noise_seeds"] == "3" and figs["seed_first"] == "3"
+    for bad in ([1], [2, 2], []):
+        with pytest.raises(ModelError):
+            over_seeds(p, bad)

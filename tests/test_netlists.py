@@ -120,3 +120,52 @@ def test_cmim_sides(path):
         if line.split()[-3:] and "cap_cmim" in line.lower().split():
             p = params(line)
             assert si(p["w"]) >= 1.14e-6 and si(p["l"]) >= 1.14e-6, line
+
+
+# ---- each post script's record length against its deck's (design review R21) ----
+
+def _deck_param(deck, name):
+    m = re.search(rf"^\.param\b.*\b{name}=([0-9.]+)", (ROOT / deck).read_text(), re.M)
+    assert m, f"{deck} sets no .param {name}"
+    return float(m.group(1))
+
+
+def _module_const(script, name):
+    m = re.search(rf"^{name} = ([0-9.e-]+)", (ROOT / script).read_text(), re.M)
+    assert m, f"{script} has no {name}"
+    return float(m.group(1))
+
+
+def _post_arg(bench, arg):
+    text = (ROOT / "signoff" / "anchorzero.toml").read_text()
+    m = re.search(rf'name = "{bench}"\ndeck = "[^"]+"\npost = "([^"]+)"', text)
+    assert m, f"no post command for {bench}"
+    words = m.group(1).split()
+    return float(words[words.index(arg) + 1])
+
+
+@pytest.mark.parametrize("bench", ["mod_dc", "mod_fs"])
+def test_mod_post_cycles_are_the_decks(bench):
+    assert _post_arg(bench, "--ncyc") == _deck_param(f"benches/{bench}.sp", "ncyc")
+
+
+def test_model_replay_cycles_are_the_decks():
+    assert _module_const("benches/model_replay.py", "NCYC") == \
+        _deck_param("benches/model_replay.sp", "ncyc")
+
+
+def test_startup_post_stop_is_the_decks():
+    m = re.search(r"^\.tran 2n ([0-9.]+)u\s*$", (ROOT / "benches/startup.sp").read_text(), re.M)
+    assert m and float(m.group(1)) * 1e-6 == pytest.approx(
+        _module_const("benches/startup_post.py", "T_STOP"))
+
+
+def test_trim_post_stop_is_the_decks():
+    m = re.search(r"^\.tran 2n \{([0-9.]+)\*tck\}", (ROOT / "benches/trim.sp").read_text(), re.M)
+    assert m and float(m.group(1)) == _module_const("benches/trim_post.py", "NCYC_RUN")
+
+
+def test_coef_post_window_is_the_decks():
+    text = (ROOT / "benches/int2_coef.sp").read_text()
+    m = re.search(r"^\.tran 2n \{([0-9]+)\*tck\+0\.2\*tck\}", text, re.M)
+    assert m and float(m.group(1)) == 2 * _post_arg("int2_coef", "--window")

@@ -344,3 +344,67 @@ def test_record_end_refuses_short_or_garbled():
         record_end(np.array([0.0, np.inf, 0.0]), 0, 1, 2)
     with pytest.raises(MeasError):
         record_end(np.zeros(10), 0, 4, 2)
+
+
+# ---- a waveform against its deck's stop time (design review R21) ----
+
+def test_check_end_passes_a_whole_run_and_refuses_a_cut_one():
+    from meas import check_end
+    t = np.linspace(0.0, 26 * 976.5625e-9, 1001)
+    assert check_end(t, 26 * 976.5625e-9) == pytest.approx(t[-1])
+    with pytest.raises(MeasError, match="cut short"):
+        check_end(t[:800], 26 * 976.5625e-9)                 # 21 of 26 cycles
+    with pytest.raises(MeasError):
+        check_end(t[:1], 1e-6)
+    for bad in (0.0, -1e-6, float("nan")):
+        with pytest.raises(MeasError):
+            check_end(t, bad)
+
+
+def write_mod_record(path, vin, ncyc, cut=None):
+    """A wrdata file of the whole-modulator decks (CLK, BS, V1P, V1N every 20 ns) from the
+    ideal loop (model/ideal_loop.py) at vin (V): CLK falls at k tck end cycle k - 1, BS holds
+    cycle k's bit from its P2 (CLK high) on, v1 changes at 0.7 of the cycle. cut: end the
+    file at that time (s) instead of the deck's stop, ncyc tck."""
+    from model.ideal_loop import record
+    tck = 976.5625e-9
+    bits, v1 = record(vin / VREF, ncyc + 1)
+    v1 = v1 * VREF
+    t = np.append(np.arange(0.0, ncyc * tck, 20e-9), ncyc * tck)
+    if cut is not None:
+        t = t[t <= cut]
+    ph = t / tck
+    clk = np.where(ph % 1 >= 0.5, 1.2, 0.0)
+    k = np.floor(ph - 0.5).astype(int)           # the cycle whose P2 began last
+    bs = np.where(k >= 0, bits[np.clip(k, 0, ncyc)] * 1.2, 0.0)
+    kv = np.floor(ph - 0.7).astype(int)
+    v = np.where(kv >= 0, v1[np.clip(kv, 0, ncyc)], 0.0)
+    lines = [f"{a:.9e} {c} {a:.9e} {b} {a:.9e} {1.2 + x / 2:.12e} {a:.9e} {1.2 - x / 2:.12e}"
+             for a, c, b, x in zip(t, clk, bs, v)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mod_post_reads_a_whole_record_and_refuses_a_cut_one(tmp_path):
+    import os
+    import subprocess
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    post = os.path.join(root, "benches", "mod_post.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_DVDD="1.2")
+    args = [sys.executable, post, "--vin", "0.3", "--ncyc", "26", "--start", "8", "--n", "12",
+            "--span", "4"]
+    write_mod_record(tmp_path / "mod.txt", 0.3, 26)
+    out = subprocess.run(args, env=env, capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    figs = dict(ln.split(" = ") for ln in out.stdout.strip().splitlines())
+    assert float(figs["err_mv"]) < 0.01                     # the ideal loop: exact
+    assert float(figs["est_mv"]) == pytest.approx(300.0, abs=0.01)
+    # cut at a line boundary after 21 of 26 cycles: enough cycles for the record, yet no figure
+    write_mod_record(tmp_path / "mod.txt", 0.3, 26, cut=21.3 * 976.5625e-9)
+    out = subprocess.run(args, env=env, capture_output=True, text=True)
+    assert out.returncode != 0 and "cut short" in out.stderr
+    # the deck's length stated wrong (32 against a 26-cycle run): refused too
+    write_mod_record(tmp_path / "mod.txt", 0.3, 26)
+    bad = args[:]
+    bad[bad.index("--ncyc") + 1] = "32"
+    assert subprocess.run(bad, env=env, capture_output=True).returncode != 0

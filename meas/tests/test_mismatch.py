@@ -313,7 +313,7 @@ def write_trim_record(path, u, a1=0.5, off=2e-3, ncyc=150, first=22):
     """A wrdata file of the trim bench: CLK and v1p/v1n sampled every 50 ns; v1 moves by a
     step at 0.7 of each cycle (in P2), code k in cycles first + 2k, first + 2k + 1."""
     tck = 976.5625e-9
-    t = np.arange(0, (ncyc + 0.2) * tck, 50e-9)
+    t = np.append(np.arange(0, (ncyc + 0.2) * tck, 50e-9), (ncyc + 0.2) * tck)
     clk = np.where((t / tck) % 1 >= 0.5, 1.2, 0.0)
     move = np.zeros(ncyc)
     for j in range(1, ncyc):
@@ -343,3 +343,6 @@ def test_trim_post_known_steps(tmp_path):
     assert int(figs["monotonic"]) == 1 and int(figs["polarity"]) == 1
     write_trim_record(tmp_path / "trim.txt", u, ncyc=120)                   # record too short
     assert run_post("trim_post.py", tmp_path, SIGNOFF_DVDD="1.2").returncode != 0
+    write_trim_record(tmp_path / "trim.txt", u, ncyc=149)     # all 64 codes, but cut short
+    out = run_post("trim_post.py", tmp_path, SIGNOFF_DVDD="1.2")
+    assert out.returncode != 0 and "cut short" in out.stderr

@@ -61,7 +61,7 @@ Calibration logic (`rtl/cal_fsm.sv`, synthesisable SystemVerilog, sg13g2_stdcell
 | AVDD | 3.0 V | 3.3 V | 3.6 V | |
 | DVDD | 1.08 V | 1.2 V | 1.32 V | |
 | temperature | -40 C | 27 C | 105 C | |
-| VREF | | 1.2 V | | buffered; no higher than AVDD + 0.3 V at any time, also while AVDD ramps |
+| VREF | 1.164 V | 1.2 V | 1.236 V | buffered, 1.2 V +-3 %; no higher than AVDD + 0.3 V at any time, also while AVDD ramps. RDY compares a divider of AVDD with VREF: at 1.236 V it rises at AVDD 2.922-2.924 V (row `rdy_at_vref_max`, at most 2.97 V), at 1.164 V at 2.752-2.755 V (row `rdy_supply_level_vref_min`, at least 2.7 V), the four corners (`bias_startup`, scratch `signoff sim` run of 2026-12-24); a VREF 5.7 % high keeps RDY low for good at AVDD 3.0 V (design review R21). Full scale is +-VREF |
 | INP, INN | 0 V | 0.6 V common mode | 1.2 V | no higher than AVDD + 0.3 V at any time (the PMOS switches' junctions) |
 | CLK | | 1.024 MHz | | DVDD level |
 | full scale | | +-1.2 V differential | | +-0.96 V (80%) converted on transistors |
