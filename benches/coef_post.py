@@ -79,7 +79,7 @@ def main():
     print(f"a2 = {a2:.4f}")
     print(f"b2 = {b2:.4f}")
     print(f"c2 = {c2:.4f}")
-    print(f"model_dc_err_mv = {err * 1e3:.4f}")
+    print(f"model_dc_err_mv = {err * 1e3:.6f}")
     return 0
 
 
