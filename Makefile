@@ -7,7 +7,8 @@
 #                 docs/int1_layout.png; the configurations read the GDS, so the sign-off needs it
 #   make crossings  each block's shortest bench at the four crossings of crossings/crossings.toml
 #                   (outside CI; results in docs/crossings.md)
-#   make fsm-bench  the calibration FSM's cocotb bench on Icarus around the model (build/fsm_bench)
+#   make fsm-bench  the calibration FSM's cocotb bench around the model: its sweep on Verilator, its
+#                   reset test and special cases on Icarus (build/fsm_bench)
 #   make fsm-flow   cal_fsm through the kit's stock OpenROAD flow, then its timing at the slow and
 #                   fast Liberty corners with a 5% derate (build/fsm_flow, about 2 minutes)
 #   make plots    the datasheet's plots (docs/img/) from the run folders of `make signoff`

@@ -8,18 +8,23 @@ trim code on the model (a command bench; signoff runs it once a corner and sampl
    The comparator's offset and hysteresis stay at zero here: at DC they are divided by both
    integrators' gains, and the ideal-loop check of design review R3 moved the residue's ends
    by under 0.07 mV with them; the sndr bench reads them from the comparator's own deck.
-2. rtl/cal_fsm.sv (POLARITY the trim's measured polarity) in tests/fsm/fsm_harness.sv with one
-   FSM, under cocotb on Icarus (benches/cal_cocotb.py): RDY high, START, and each window's
-   4096 bits from the model (model/modulator.py, inputs shorted as CAL does, RESET cycles of
-   RSTI, then the window; kT/C and OTA1's noise on, seeded by the draw and the code) at the
-   code that the FSM holds when it raises RSTI; until DONE.
-3. The residue: the input-referred offset plus the trim at the FSM's final code, from the
+2. rtl/cal_fsm.sv (POLARITY the trim's measured polarity) in tests/fsm/fsm_harness.sv with two
+   FSMs side by side, one in each decision mode (fine = 0, the specification's plain count;
+   fine = 1, the fine estimate of design review R15), under cocotb on Icarus
+   (benches/cal_cocotb.py): RDY high, START, and each window's 4096 bits from the model
+   (model/modulator.py, inputs shorted as CAL does, RESET cycles of RSTI, then the window;
+   kT/C and OTA1's noise on, seeded by the draw and the code) at the code that each FSM
+   holds when it raises RSTI; until both raise DONE.
+3. The residue: the input-referred offset plus the trim at each FSM's final code, from the
    same parameters (the loop's finite gain moves what the bitstream shows by about 0.1% of
    the trim, tests/fsm/fsm_model.py).
-Prints offset_before_mv (at code 32, the array's middle, signed), offset_after_mv (|residue|,
-the rows' figure), offset_after_signed_mv, code, done_cycle (from RDY seen and START),
-windows, and the parameters taken from the block runs. Exits non-zero when a run fails, or
-when DONE has not risen within two searches' cycles.
+Prints offset_before_mv (at code 32, the array's middle, signed); for the plain mode
+offset_after_mv (|residue|, the locked rows' figure), offset_after_signed_mv, code,
+done_cycle (from RDY seen and START) and windows; for the fine mode the same with _fine
+(offset_after_fine_mv, ...); fail_draws, 1 when either search ended with FAIL = 1 (the
+offset beyond the trim's range, design review R20), else 0; and the parameters taken from
+the block runs. Exits non-zero when a run fails, or when DONE has not risen within two
+searches' cycles.
 """
 
 import dataclasses
@@ -54,8 +59,12 @@ def residue(p, code):
     return p.ota1_vos * (p.cs1 + p.ctrim) / p.cs1 + float(trim_offset(p, code))
 
 
+MODES = ("", "_fine")   # the figures' suffixes of FSM 0 (fine = 0) and FSM 1 (fine = 1)
+
+
 def run_fsm(p, seed, work):
-    """The FSM's search on the model: (code, done_cycle, windows)."""
+    """Both FSMs' searches on the model: a list, FSM 0 (plain) then FSM 1 (fine), of
+    (code, fail, done_cycle, windows)."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as exc:
@@ -69,10 +78,10 @@ def run_fsm(p, seed, work):
         json.dump(dataclasses.asdict(p), fh)
     results = os.path.join(work, "results.json")
     runner = get_runner("icarus")
-    neg_from = 1 if p.trim_pol == 1 else 0
+    neg_from = len(MODES) if p.trim_pol == 1 else 0
     try:
         runner.build(sources=[HARNESS, RTL], hdl_toplevel="fsm_harness", build_dir=work,
-                     parameters={"N": 1, "NEG_FROM": neg_from}, always=True,
+                     parameters={"N": len(MODES), "NEG_FROM": neg_from}, always=True,
                      log_file=os.path.join(work, "build.log"))
         xml = runner.test(test_module="cal_cocotb", hdl_toplevel="fsm_harness",
                           build_dir=work, test_dir=HERE, log_file=os.path.join(work, "sim.log"),
@@ -88,28 +97,38 @@ def run_fsm(p, seed, work):
         raise CalError(f"the FSM's cocotb test failed (log {work}/sim.log)")
     try:
         with open(results) as fh:
-            r = json.load(fh)
-        return int(r["code"]), int(r["done_cycle"]), int(r["windows"])
-    except (OSError, ValueError, KeyError) as exc:
-        raise CalError(f"no result from the FSM's run: {exc}") from exc
+            rs = json.load(fh)
+        if not isinstance(rs, list) or [r["fine"] for r in rs] != list(range(len(MODES))):
+            raise ValueError("one result a mode, plain then fine, expected")
+        out = []
+        for r in rs:
+            if r["fail"] not in (0, 1) or not 0 <= r["code"] <= 63:
+                raise ValueError(f"code {r['code']!r}, fail {r['fail']!r}")
+            out.append((int(r["code"]), int(r["fail"]), int(r["done_cycle"]),
+                        int(r["windows"])))
+        return out
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise CalError(f"no result from the FSMs' run: {exc}") from exc
 
 
 def main():
     try:
         p, seed = block_params(BLOCKS)
         before = residue(p, 32)
-        code, done_cycle, windows = run_fsm(p, seed, run_file("fsm"))
-        after = residue(p, code)
+        searches = run_fsm(p, seed, run_file("fsm"))
+        after = [residue(p, code) for code, _, _, _ in searches]
     except (br.BlockRunError, ParamError, ModelError, MeasError, CalError, OSError) as exc:
         print(f"cal: {exc}", file=sys.stderr)
         return 1
     print(f"model_seed = {seed}")
     print(f"offset_before_mv = {before * 1e3:.4f}")
-    print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
-    print(f"offset_after_signed_mv = {after * 1e3:.4f}")
-    print(f"code = {code}")
-    print(f"done_cycle = {done_cycle}")
-    print(f"windows = {windows}")
+    for sfx, (code, _, done_cycle, windows), res in zip(MODES, searches, after):
+        print(f"offset_after{sfx}_mv = {abs(res) * 1e3:.4f}")
+        print(f"offset_after{sfx}_signed_mv = {res * 1e3:.4f}")
+        print(f"code{sfx} = {code}")
+        print(f"done_cycle{sfx} = {done_cycle}")
+        print(f"windows{sfx} = {windows}")
+    print(f"fail_draws = {int(any(fail for _, fail, _, _ in searches))}")
     return 0
 
 

@@ -1,12 +1,14 @@
-"""cocotb test of the cal bench (benches/cal.py): one calibration FSM (rtl/cal_fsm.sv in
-tests/fsm/fsm_harness.sv, N = 1) searching the trim code on the model of one mismatch draw.
+"""cocotb test of the cal bench (benches/cal.py): two calibration FSMs (rtl/cal_fsm.sv in
+tests/fsm/fsm_harness.sv, N = 2) side by side, each searching the trim code on the model of
+one mismatch draw, FSM 0 in the plain decision mode (fine = 0), FSM 1 in the fine mode.
 
 Environment (set by benches/cal.py): CAL_PARAMS, the model's parameters as JSON (Params'
-fields); CAL_SEED, the model's seed; CAL_RESULTS, where the result goes (JSON: code,
-done_cycle, windows). The harness plays each window's bits from its memory; Python runs only
-when the FSM raises RSTI (it writes that window's bits, computed by the model at the FSM's
-code from RESET cycles of reset) and when DONE rises. The search must end within MAX_CYCLES
-(two searches' cycles) after START, or the test fails.
+fields); CAL_SEED, the model's seed; CAL_RESULTS, where the result goes (JSON, one entry a
+mode: code, fail, done_cycle, windows). The harness plays each window's bits from its
+memory; Python runs only when an FSM raises RSTI (it writes that window's bits, computed by
+the model at that FSM's code from RESET cycles of reset; both modes get the same bits at the
+same code) and when DONE rises. Both searches must end within MAX_CYCLES (two searches'
+cycles) after START, or the test fails.
 """
 
 import json
@@ -14,7 +16,7 @@ import os
 
 import numpy as np
 import cocotb
-from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from model.modulator import Params, run
 
@@ -23,13 +25,15 @@ RESET = 2                     # RSTI cycles before each window (architecture sec
 WINDOW = 4096
 SEARCH = 64 + 6 * (RESET + WINDOW)
 MAX_CYCLES = 2 * SEARCH
+MODES = (0, 1)                # FSM i runs with fine = i
 
 
 def load_params(path):
     with open(path) as fh:
         d = json.load(fh)
-    if d.get("ota1_swing") is not None:
-        d["ota1_swing"] = tuple(tuple(x) for x in d["ota1_swing"])
+    for name in ("ota1_swing", "ota2_swing"):          # gain tables: pairs, as Params has them
+        if d.get(name) is not None:
+            d[name] = tuple(tuple(x) for x in d[name])
     d["trim_w"] = tuple(d["trim_w"])
     p = Params(**d)
     p.check()
@@ -56,47 +60,61 @@ async def cal(dut):
         bits = run(p, u, int(code), 1_000_003 * seed + int(code), rst=rst)[0][RESET:]
         return window_int(bits)
 
-    win = dut.g[0].win
-    state = {"windows": 0, "done": None}
+    if len(dut.start) != len(MODES):
+        raise RuntimeError(f"the harness has {len(dut.start)} FSMs, {len(MODES)} needed")
+    wins = [dut.g[i].win for i in MODES]
+    state = {"windows": [0] * len(MODES), "done": [None] * len(MODES)}
 
     async def serve():
         while True:
-            await Edge(dut.req)
+            await dut.req.value_change
             await ReadOnly()
-            code = int(dut.trim.value) & 63
+            rose = int(dut.rose.value)
+            trims = int(dut.trim.value)
             await Timer(1, "ns")
-            win.value = window(code)
-            state["windows"] += 1
+            for i in MODES:
+                if rose >> i & 1:
+                    wins[i].value = window(trims >> (6 * i) & 63)
+                    state["windows"][i] += 1
 
     async def watch():
         while True:
-            await Edge(dut.done_req)
+            await dut.done_req.value_change
             await ReadOnly()
-            if state["done"] is None:
-                state["done"] = int(dut.cyc.value)
+            rose = int(dut.done_rose.value)
+            for i in MODES:
+                if rose >> i & 1 and state["done"][i] is None:
+                    state["done"][i] = int(dut.cyc.value)
 
     dut.rst_cmd.value = 0
     dut.stuck0.value = 0
     dut.stuck1.value = 0
+    dut.rewind.value = 0
     dut.start.value = 0
-    dut.rdy.value = 1
-    win.value = window(32)                 # BS toggles as a working modulator's would
+    dut.fine.value = sum(m << i for i, m in enumerate(MODES))
+    dut.rdy.value = (1 << len(MODES)) - 1
+    for w in wins:
+        w.value = window(32)               # BS toggles as a working modulator's would
     await RisingEdge(dut.rst_n)
     await RisingEdge(dut.clk)
     await Timer(1, "ns")
     cocotb.start_soon(serve())
     cocotb.start_soon(watch())
     c0 = int(dut.cyc.value)
-    dut.start.value = 1
+    dut.start.value = (1 << len(MODES)) - 1
     await Timer(2 * PERIOD_PS, "ps")
     dut.start.value = 0
     for _ in range(MAX_CYCLES // 1024 + 1):
         await Timer(1024 * PERIOD_PS, "ps")
-        if state["done"] is not None:
+        if None not in state["done"]:
             break
-    assert state["done"] is not None, f"DONE did not rise within {MAX_CYCLES} cycles"
+    assert None not in state["done"], f"DONE did not rise within {MAX_CYCLES} cycles"
     await Timer(4 * PERIOD_PS, "ps")
-    assert int(dut.done.value) == 1 and int(dut.cal.value) == 0, "DONE fell or CAL stayed high"
+    full = (1 << len(MODES)) - 1
+    assert int(dut.done.value) == full and int(dut.cal.value) == 0, \
+        "DONE fell or CAL stayed high"
+    trims, fails = int(dut.trim.value), int(dut.fail.value)
     with open(os.environ["CAL_RESULTS"], "w") as fh:
-        json.dump({"code": int(dut.trim.value) & 63, "done_cycle": state["done"] - c0,
-                   "windows": state["windows"]}, fh)
+        json.dump([{"fine": m, "code": trims >> (6 * i) & 63, "fail": fails >> i & 1,
+                    "done_cycle": state["done"][i] - c0, "windows": state["windows"][i]}
+                   for i, m in enumerate(MODES)], fh)

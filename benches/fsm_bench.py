@@ -7,19 +7,30 @@ folder when run by hand). Three runs, one after the other, each on one thread:
   1. the reset test: tests/fsm/tb_reset.sv with rtl/cal_fsm.sv, compiled by iverilog, run by
      vvp; it fails on any unknown output from the first clock edge of reset on;
   2. cocotb on Icarus, batch 'special' (tests/fsm/fsm_cases.special_cases: BS stuck at 0 and
-     at 1 for 150 us after start and for good, a toggling BS beyond the 256 guard, RDY late,
-     RDY falling mid-search, start during a search, POLARITY = -1), the model's noise on;
-  3. cocotb on Icarus, batch 'sweep': offsets -20 to +20 mV in 0.05 mV steps, with the half
-     unit and codes 0 and 63, at LSB 0.7, 0.8 and 0.9 mV (2,427 searches in rounds of 64
-     FSMs side by side), the model's noise off.
+     at 1 for 150 us after start and for good, offsets beyond the trim's range (+-26, +-30,
+     +-80, +-100 mV: FAIL with code 0 or 63, design review R20), RDY late, RDY falling
+     mid-search, RDY lost after DONE, start during a search, the overload guard on the model
+     with clamped integrators (+-1.4 V then +-0.3 V) and normal inputs up to +-1.1 V (design
+     review R19), POLARITY = -1), both decision modes where they differ, the model's noise
+     on; Icarus's four-valued logic, as the reset test's;
+  3. cocotb on Verilator, batch 'sweep': offsets -20 to +20 mV in 0.05 mV steps, with the
+     half unit and codes 0 and 63, at LSB 0.7, 0.8 and 0.9 mV, in both decision modes (4,854
+     searches in rounds of 64 FSMs side by side), the model's noise off. Verilator runs the
+     same harness and RTL about 60 times faster than Icarus (6 s against 0.1 s for 64 FSMs
+     over 25,000 cycles, scratch runs): on Icarus this batch alone took about 600 CPU-seconds.
+     Its build runs make on one job.
 The modulator is model/modulator.py at its nominal parameters, the case's offset as OTA1's
 and the trim array as binary weights of the case's LSB (tests/fsm/fsm_model.py).
 Each check that fails counts one failure: a reset-test check, or a case (DONE at the wrong
-time or more than once, CAL left high, a code other than the reference search's on the
-same model windows, or a residue beyond +-1 mV). Prints "failures = N", the least and the
-greatest residue (offset plus trim at the final code, input-referred, mV) at each LSB, and
-the counts. Exits non-zero when anything could not run (a missing tool, a compile error, a
-crash, a missing or short result): a failure count is printed only when every case ran.
+time or more than once, DONE not falling when RDY is lost, CAL left high, a code or FAIL
+other than the reference search's on the same model windows, a residue beyond +-1 mV or, in
+the fine mode, beyond its bounds; an overload that raises no ovl, RSTI pulses of the wrong
+length, ovl falling at the wrong time, a loop that does not convert again; RSTI or ovl on a
+normal input). Prints "failures = N", the least and the greatest residue (offset plus trim
+at the final code, input-referred, mV) at each LSB in each mode, the longest run of equal
+bits on the normal inputs, and the counts. Exits non-zero when anything could not run (a
+missing tool, a compile error, a crash, a missing or short result): a failure count is
+printed only when every case ran.
 """
 
 import argparse
@@ -41,6 +52,9 @@ HARNESS = FSM_TESTS / "fsm_harness.sv"
 RESET_TB = FSM_TESTS / "tb_reset.sv"
 RESET_CHECKS = ("search_ends", "during_reset", "after_reset", "mid_run_reset", "reset_values",
                 "edges_seen")
+# the simulator of each batch, and the tools that it needs
+SIMULATORS = {"special": ("icarus", ("iverilog", "vvp")),
+              "sweep": ("verilator", ("verilator", "make"))}
 
 sys.path.insert(0, str(FSM_TESTS))
 sys.path.insert(0, str(ROOT))
@@ -84,20 +98,33 @@ def reset_test(work):
     return checks
 
 
-SWEEP_FSMS = 64   # FSMs side by side in the sweep's rounds (Icarus is slower per FSM beyond)
+SWEEP_FSMS = 64   # FSMs side by side in the sweep's rounds
+
+
+def runner_for(sim):
+    """cocotb's runner for sim; Verilator's build on one make job."""
+    try:
+        import cocotb_tools.runner as cr
+    except ImportError as e:
+        raise CannotRun(f"cocotb is not installed: {e}")
+    if sim == "verilator":
+        # the runner runs make with min(4, cores) jobs; a bench keeps to one core
+        if not hasattr(cr, "_get_max_parallel_build_jobs"):
+            raise CannotRun("cocotb's runner has no _get_max_parallel_build_jobs: its version "
+                            "is not the one in requirements.txt")
+        cr._get_max_parallel_build_jobs = lambda: 1
+    return cr.get_runner(sim)
 
 
 def cocotb_batch(work, which):
     """Build the harness (the special batch: one FSM a case; the sweep: SWEEP_FSMS FSMs,
     run in rounds), run it under cocotb, and return the batch's results (written by
     tests/fsm/fsm_cocotb.py)."""
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as e:
-        raise CannotRun(f"cocotb is not installed: {e}")
     import fsm_cases as fc
-    need_tool("iverilog")
-    need_tool("vvp")
+    sim, tools = SIMULATORS[which]
+    for tool in tools:
+        need_tool(tool)
+    runner = runner_for(sim)
     cases = fc.sweep_cases() if which == "sweep" else fc.special_cases()
     pol = [c.polarity for c in cases]
     if which == "sweep":
@@ -111,11 +138,12 @@ def cocotb_batch(work, which):
             raise CannotRun("the cases of POLARITY = -1 must come last")
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results.json"
-    runner = get_runner("icarus")
+    results.unlink(missing_ok=True)
+    build_args = ["--timing", "-Wall"] if sim == "verilator" else []
     try:
         runner.build(sources=[HARNESS, RTL], hdl_toplevel="fsm_harness", build_dir=work,
                      parameters={"N": n_fsm, "NEG_FROM": neg_from}, always=True,
-                     log_file=work / "build.log")
+                     build_args=build_args, log_file=work / "build.log")
         xml = runner.test(test_module="fsm_cocotb", hdl_toplevel="fsm_harness",
                           build_dir=work, test_dir=work, log_file=work / "sim.log",
                           extra_env={"FSM_BATCH": which, "FSM_RESULTS": str(results),
@@ -162,23 +190,42 @@ def main(argv=None):
             groups.setdefault(r["group"], []).append(r)
             if r["bad"]:
                 failures += 1
-                print(f"# FAIL {r['name']}: {'; '.join(r['bad'])} (done at {r['done_cycles']})")
+                print(f"# FAIL {r['name']}: {'; '.join(r['bad'])} (DONE rose at "
+                      f"{r['done_rises']})")
 
-    print(f"# model: {batches[-1]['source']}")
+    print(f"# model: {batches[0]['source']} (special); {batches[1]['source']} (sweep)")
     for g, rs in groups.items():
         nbad = sum(1 for r in rs if r["bad"])
         print(f"# {g}: {len(rs)} cases, {nbad} failed")
     print(f"failures = {failures}")
     print(f"cases = {sum(len(rs) for rs in groups.values())}")
     print(f"reset_checks = {len(checks)}")
-    for lsb in fc.LSBS_MV:
-        rs = groups[f"sweep_{fc.lsb_tag(lsb)}"]
-        lo, lo_name, hi, hi_name = fc.extremes([r["residue_mv"] for r in rs],
-                                               [r["name"] for r in rs])
-        tag = fc.lsb_tag(lsb)
-        print(f"# {tag}: least residue at {lo_name}, greatest at {hi_name}")
-        print(f"residue_min_mv_{tag} = {lo:.4f}")
-        print(f"residue_max_mv_{tag} = {hi:.4f}")
+    print(f"# fine mode: FINE_T = {fc.FINE_T} (S2), {fc.FINE_T_MV:.5f} mV; its residue bounds "
+          f"FINE_T - LSB - {fc.FINE_ERR_MV} .. FINE_T + {fc.FINE_ERR_MV} mV")
+    for fine in fc.MODES:
+        mode = fc.mode_tag(fine)
+        for lsb in fc.LSBS_MV:
+            tag = fc.lsb_tag(lsb)
+            rs = groups[f"sweep_{mode}_{tag}"]
+            lo, lo_name, hi, hi_name = fc.extremes([r["residue_mv"] for r in rs],
+                                                   [r["name"] for r in rs])
+            name = tag if fine == 0 else f"fine_{tag}"    # the plain mode's names as before
+            print(f"# {mode} {tag}: least residue at {lo_name}, greatest at {hi_name}")
+            print(f"residue_min_mv_{name} = {lo:.4f}")
+            print(f"residue_max_mv_{name} = {hi:.4f}")
+    runs = [(r["longest_run"], r["name"]) for r in groups["convert"]]
+    if any(v is None for v, _ in runs):
+        print("fsm_bench: a convert case has no record from cycle 0", file=sys.stderr)
+        return 2
+    longest, where = max(runs)
+    print(f"# longest run of equal bits on the normal inputs (up to +-{fc.STABLE_V} V, "
+          f"noise on, 4096 cycles each): {longest} at {where}; N_OVL = {fc.N_OVL}")
+    print(f"longest_run_normal = {longest}")
+    for r in groups["overload"]:
+        est = "no estimate" if r["estimate_mv"] is None else f"{r['estimate_mv']:.3f} mV"
+        print(f"# {r['name']}: RSTI at {r['rsti_rises'][:3]}...{r['rsti_rises'][-1:]} "
+              f"({len(r['rsti_rises'])} pulses), ovl {r['ovl_rises']} -> {r['ovl_falls']}, "
+              f"then {est}")
     child = os.times()
     cpu = time.process_time() - t0 + child.children_user + child.children_system
     print(f"# cpu {cpu:.1f} s (this process and the simulators), work folder {out}")

@@ -11,6 +11,8 @@
 // sample that the FSM counts. During RSTI, BS is 0. Outside windows (the 64-cycle settle)
 // the stand-in keeps playing win, wrapping, so BS toggles as a working modulator's would.
 // stuck0 and stuck1 hold an FSM's BS at 0 or 1 (a dead modulator) while win plays on.
+// rewind restarts the player from win[0] as RSTI does (the overload cases: cocotb writes a
+// record of the modulator from reset, converting an input, and rewinds to it).
 //
 // DONE's rising edges toggle done_req (with done_rose saying whose), so cocotb notes the
 // cycle (cyc) of each: no Python runs at each clock edge, and the harness does per-FSM work
@@ -26,9 +28,11 @@ module fsm_harness #(
     parameter integer NEG_FROM = N       // FSMs NEG_FROM..N-1 are built with POLARITY = -1
 ) (
     input  logic [N-1:0]   start,        // driven by cocotb
+    input  logic [N-1:0]   fine,         // the FSMs' decision mode (taken at start)
     input  logic [N-1:0]   rdy,
     input  logic [N-1:0]   stuck0,
     input  logic [N-1:0]   stuck1,
+    input  logic [N-1:0]   rewind,       // 1: the stand-in restarts win from win[0], as after RSTI
     input  logic           rst_cmd,      // 1: FSMs in reset (between cocotb's rounds of cases)
     output logic           clk,
     output logic           rst_n,
@@ -40,7 +44,9 @@ module fsm_harness #(
     output logic [6*N-1:0] trim,
     output logic [N-1:0]   cal,
     output logic [N-1:0]   rsti,
-    output logic [N-1:0]   done
+    output logic [N-1:0]   done,
+    output logic [N-1:0]   fail,
+    output logic [N-1:0]   ovl
 );
 
   // CLK: 1.024 MHz, 976.562 ns (to 1 ps); reset held over the first two cycles, and while
@@ -59,7 +65,11 @@ module fsm_harness #(
   end
   always #488.281 clk = ~clk;
 
-  logic [N-1:0] rsti_d = '0, done_d = '0;
+  logic [N-1:0] rsti_d, done_d;
+  initial begin
+    rsti_d = '0;
+    done_d = '0;
+  end
   wire  [N-1:0] rose_now = rsti & ~rsti_d;
   wire  [N-1:0] done_now = done & ~done_d;
 
@@ -77,16 +87,21 @@ module fsm_harness #(
   generate
     for (i = 0; i < N; i = i + 1) begin : g
       logic [4095:0] win = '0;           // the window's bits, written by cocotb
-      logic [11:0]   ptr = 12'd0;        // the next bit of win to play
-      logic          play = 1'b0;
+      logic [11:0]   ptr;                // the next bit of win to play
+      logic          play;
+      initial begin
+        ptr  = 12'd0;
+        play = 1'b0;
+      end
       wire           bs = (play | stuck1[i]) & ~stuck0[i];
 
       cal_fsm #(.POLARITY(i >= NEG_FROM ? -1 : 1)) u (
-          .clk(clk), .rst_n(rst_n), .start(start[i]), .bs(bs), .rdy(rdy[i]),
-          .trim(trim[6*i+:6]), .cal(cal[i]), .rsti(rsti[i]), .done(done[i]));
+          .clk(clk), .rst_n(rst_n), .start(start[i]), .fine(fine[i]), .bs(bs), .rdy(rdy[i]),
+          .trim(trim[6*i+:6]), .cal(cal[i]), .rsti(rsti[i]), .done(done[i]), .fail(fail[i]),
+          .ovl(ovl[i]));
 
       always @(posedge clk) begin
-        if (rsti[i]) begin
+        if (rsti[i] | rewind[i]) begin
           ptr  <= 12'd0;                 // integrators in reset: the next window starts at 0
           play <= 1'b0;
         end else begin

@@ -7,6 +7,9 @@ binary bit weights of the case's LSB with its polarity; every other parameter is
 model's nominal (Params()). A window is RESET cycles with RSTI (the model's rst) and then
 the WINDOW cycles that the FSM counts.
 
+The overload and convert cases (design review R19) run the model with its integrators
+clamped at +-fsm_cases.CLIP_V (Params' v1_clip and v2_clip) on the case's input, from reset.
+
 The residue is offset plus trim at a code from these parameters: ota1_vos (Cs1 + Ctrim)/Cs1
 + trim_offset(p, code). The loop's finite gain moves the offset that its bitstream shows by
 about 0.1 % of the trim (12 uV at code 47 against -12.3 mV: a scratch run of 2^18 cycles
@@ -50,15 +53,35 @@ class Modulator:
         """The model's gain from OTA1's offset to the input: (Cs1 + Ctrim)/Cs1."""
         return (p.cs1 + p.ctrim) / p.cs1
 
-    def params(self, offset_mv, lsb_mv, polarity):
+    def params(self, offset_mv, lsb_mv, polarity, clip_v=None):
+        """The case's parameters; clip_v: the integrators' clamps (V), None for none."""
         if not (math.isfinite(offset_mv) and math.isfinite(lsb_mv) and lsb_mv > 0):
             raise ValueError(f"offset {offset_mv!r} mV and LSB {lsb_mv!r} mV: finite, LSB > 0")
         if polarity not in (1, -1):
             raise ValueError(f"polarity must be +1 or -1, got {polarity!r}")
         p = self.nominal
-        return dataclasses.replace(
+        p = dataclasses.replace(
             p, ota1_vos=offset_mv * 1e-3 / self.gain(p),
             trim_w=tuple(lsb_mv * 1e-3 * 2.0 ** k for k in range(6)), trim_pol=polarity)
+        if clip_v is not None:
+            if not (isinstance(clip_v, (int, float)) and math.isfinite(clip_v) and clip_v > 0):
+                raise ValueError(f"clamp {clip_v!r} V: finite and positive")
+            if not hasattr(p, "v1_clip") or not hasattr(p, "v2_clip"):
+                raise ValueError("the model has no integrator clamps (Params.v1_clip, v2_clip)")
+            p = dataclasses.replace(p, v1_clip=float(clip_v), v2_clip=float(clip_v))
+        return p
+
+    def record(self, p, u, code, seed):
+        """The model from RESET cycles of RSTI on, converting u (V, one a cycle, its first
+        RESET values during the reset): (bits, v1) of the cycles after the reset."""
+        u = np.asarray(u, dtype=float)
+        if u.ndim != 1 or u.size <= fc.RESET or not np.all(np.isfinite(u)):
+            raise ValueError(f"an input record of more than {fc.RESET} finite values is needed")
+        fc.ideal_trim_v(code, 1.0, 1)           # a code 0..63, else raise
+        rst = np.zeros(u.size, dtype=np.int8)
+        rst[:fc.RESET] = 1
+        bits, v1, _ = modulator.run(p, u, int(code), seed, noise=self.noise, rst=rst)
+        return bits[fc.RESET:].astype(np.int8), v1[fc.RESET:]
 
     def window(self, p, code, seed):
         """The WINDOW bits that the FSM counts after RESET cycles of RSTI at this code."""

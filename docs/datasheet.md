@@ -47,12 +47,15 @@ Calibration logic (`rtl/cal_fsm.sv`, synthesisable SystemVerilog, sg13g2_stdcell
 | clk | in | the modulator's CLK; every flop on its falling edge (where BS is sampled) |
 | rst_n | in | asynchronous reset, active low |
 | start | in | a rising edge begins a calibration (also while one runs) |
+| fine | in | decision mode, latched at start: 0 the specification's plain count (default), 1 the fine estimate |
 | bs | in | the modulator's BS |
 | rdy | in | the modulator's RDY (asynchronous: two flops synchronise it) |
 | trim[5:0] | out | to TRIM5..TRIM0 |
 | cal | out | to CAL: 1 while the search runs |
-| rsti | out | to RSTI: 2 cycles before each 4096-cycle window |
-| done | out | 1: the search ended; trim holds its result until the next start |
+| rsti | out | to RSTI: 2 cycles before each 4096-cycle window, and 2 cycles on an overload while converting |
+| done | out | 1: the search ended; trim holds its result until the next start; low while RDY is low after a search (a new search runs when RDY returns) |
+| fail | out | with done: the offset is beyond the trim's range (the search ended at code 0 or 63 and a further window there still reads beyond half an LSB outward, or the |ones - zeros| > 256 guard tripped a fourth time in a row) |
+| ovl | out | 1: BS held one value for N_OVL = 64 cycles while converting, the integrators were reset; falls after 1024 cycles with no new overload |
 
 ## Operating conditions
 
@@ -73,7 +76,26 @@ with BS toggling; then six successive-approximation steps from the MSB, each 2 c
 and a 4096-cycle window whose decision is the sign of ones minus zeros, a tie counting as no
 overshoot (the bit is kept). A window with |ones - zeros| > 256, RDY falling, 16 equal BS
 samples in a row, or start rising again restart the search. Then CAL = 0 and DONE = 1, the
-code held. From RDY to DONE: 64 + 6 x 4098 = 24,652 cycles, 24.07 ms.
+code held. From RDY to DONE: 64 + 6 x 4098 = 24,652 cycles, 24.07 ms; 28,750 cycles when the
+search ends at code 0 or 63 (one more window there, which decides FAIL).
+
+Fine decision mode (fine = 1 at start, design review R15): each window's decision is the sign
+of S2, the sum over the window of the running sum of +-1 (a cascade-of-integrators estimate
+of the window's input), against half an LSB's weight, FINE_T = 2,796 (0.39987 mV against the
++-1.2 V full scale, N(N+1)/2 / 1.2 V = 6,992,213 a volt at N = 4096): the residue is centred,
+(FINE_T - LSB, FINE_T]. The estimate's error on the model is +-2.4 uV without noise and
+-15..+20 uV with it. The plain count stays the default, as the specification states it.
+
+Limits (design review R20): an offset beyond the trim's range ends with DONE = 1 and FAIL = 1
+and the end code nearest it; RDY falling after DONE takes DONE and FAIL low within 3 cycles,
+and a new search starts when RDY returns. While converting (CAL = 0), BS equal for 64 cycles in
+a row resets both integrators (RSTI, 2 cycles) and raises OVL for 1024 cycles: the model (its
+integrators clamped at 1.4 V) held BS for at most 40 cycles at +-1.1 V DC (6 seeds x 2^17
+cycles) and 36 for 1.1 V sines from 20 Hz to 2 kHz. Figures: `fsm_bench` (4,908 cases, both
+modes, failures 0; plain residues -0.60..+0.45 / -0.70..+0.45 / -0.75..+0.45 mV and fine
+-0.30..+0.40 / -0.40..+0.40 / -0.50..+0.40 mV at LSB 0.7 / 0.8 / 0.9 mV; +-26, +-30 and +-80 mV
+end with FAIL; an overload of +1.4 V then +0.3 V: OVL high, the loop converting again),
+scratch runs of 2026-12-24.
 
 ## Characteristics
 

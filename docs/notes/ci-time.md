@@ -1,6 +1,8 @@
-# CI's time: the whole .ci/run against 30 minutes and 240 CPU-minutes
+# CI's time: the whole .ci/run against 30 minutes and 240 CPU-minutes, then 180 on two cores
 
 The budget: the whole `.ci/run` within 30 minutes on 8 cores and 240 CPU-minutes of benches.
+Design review R22 tightens it to 180 CPU-minutes, so that CI fits a machine of two cores
+(its limit there is 120 minutes); see "Two cores" below.
 Every figure below is a whole `.ci/run` on a clean clone (`env HOME= CI=true bash .ci/run`),
 wall time from its start to its end, CPU from the run folders (each run's end less its start,
 summed).
@@ -37,3 +39,32 @@ Attempts, each with its figure:
 What is left: the rows run where the specification puts them (every row at the four corners,
 20 mismatch draws of the calibration at each), and each model bench runs its own block decks
 (no results shared). The budget stays open in `signoff/pending` (ci-time) with these figures.
+
+## Two cores (design review R22)
+
+On two cores the whole `.ci/run` takes about its CPU-minutes over two: the review measured
+about 300 CPU-minutes (spec stage 268, faults about 31), 150 minutes against the 120-minute
+limit there. The target: 180 CPU-minutes and 30 minutes on 8 cores.
+
+Attempts, each with its figure (single `signoff sim` runs at tt, one thread each, on this
+machine with other work on it, CPU seconds):
+5. startup to 24 us from 32, its figures held 6 cycles before the end instead of 10 (they
+   are read 7.1-7.5 us after AVDD's 90 %, 16 us into the run): 383 s at tt, 7.101 us, the
+   same figure; the post script fails on a waveform that ends before the deck's 24 us.
+   Adopted.
+6. mod_dc and mod_fs 26 cycles from 32, the record 12-16 cycles from cycle 8 (the incremental
+   read-out is exact for any length): mod_dc 432 s against 576 s, conversion error 0.3102 mV
+   both; mod_fs at ss_hot (the new project row) 531 s, 0.127 mV. Adopted.
+7. The planted fault cff_dac_uncrossed aimed at the int2_coef bench, whose post script now
+   runs the model's loop with the coefficients it measured (row int2_loop_model_dc): the
+   fault's copy reruns int2_coef at four corners (about 2.5 CPU-minutes each) instead of the
+   sndr bench (about 4.8 each, with the block runs that R17 added). At tt the copy reads
+   c2 = -0.0999 and a +0.3 V estimate 209.6 mV off (at most 0.1 mV). Adopted.
+8. reltol 1e-3 and vntol 1e-6 in the whole-modulator decks (from 1e-4 and 1e-8): mod_dc at tt
+   ran 27 of its 31 us in 294 s against 576 s for the whole run, then stopped ('timestep too
+   small' at 26.87 us, node vref): a looser step control brings the stops back (kit-notes,
+   "Why ngspice stops"). Not adopted.
+
+Added by the same issue's parts (estimates from the runs above): the overload bench at tt
+and ss_hot, mod_fs at ss_hot (about 9 CPU-minutes), ota1_ac and ota2_swing in each sndr run
+(about 1.2 minutes a corner), the calibration in both decision modes.
