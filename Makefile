@@ -11,6 +11,8 @@
 #                   reset test and special cases on Icarus (build/fsm_bench)
 #   make fsm-flow   cal_fsm through the kit's stock OpenROAD flow, then its timing at the slow and
 #                   fast Liberty corners with a 5% derate (build/fsm_flow, about 2 minutes)
+#   make stable-range  the whole modulator at DC inputs near full scale, tt, 90 cycles (outside
+#                   CI, about 50 CPU-minutes: benches/stable_range.py, build/stable_range)
 #   make plots    the datasheet's plots (docs/img/) from the run folders of `make signoff`
 SHELL := /bin/bash
 VENV := build/venv
@@ -20,7 +22,7 @@ CONFIG := signoff/anchorzero.toml
 BENCH ?= mod_dc
 CORNER ?= tt
 
-.PHONY: main test signoff sim lock clean crossings layout fsm-bench fsm-flow plots
+.PHONY: main test signoff sim lock clean crossings layout fsm-bench fsm-flow plots stable-range
 PDK_ROOT ?= /opt/pdk
 CROSS_BENCHES := ota1_ac ota1_swing int1_ac int2_ac int1_step int2_coef comp clkgen bias_startup trim_weights
 CROSS_CORNERS := x_ss_cold_wide,x_ff_hot_low,x_ss_bcs,x_ff_wcs
@@ -66,3 +68,6 @@ fsm-flow:
 
 plots: $(VENV)/.done
 	$(PY) docs/plots.py build/signoff/anchorzero/spec
+
+stable-range: $(VENV)/.done layout
+	$(ACT) && python3 benches/stable_range.py --corner tt --vin 1.1,-1.1 --ncyc 90 -j 2 --out build/stable_range

@@ -231,6 +231,16 @@ def ota2_swing(env=None):
     return {"vod": [t[0] for t in table], "gain_db": [t[1] for t in table]}
 
 
+def clamp_load(env=None):
+    """The levels (V, differential, magnitudes) where the output clamps (ip/clamp.sp) hold an
+    overdriven OTA1 and OTA2, the lower of the two directions (benches/clamp_load.sp; cells
+    bias, ota1, ota2, clamp)."""
+    f = run_deck("benches/clamp_load.sp", "clamp_load", env=env)
+    p1, n1, p2, n2 = need(f, ["vclamp1_p_mv", "vclamp1_n_mv", "vclamp2_p_mv", "vclamp2_n_mv"],
+                          "clamp_load")
+    return {"v1": min(abs(p1), abs(n1)) * 1e-3, "v2": min(abs(p2), abs(n2)) * 1e-3}
+
+
 def ota1_noise(env=None):
     """OTA1's input noise density at its own input: white (V^2/Hz) and the flicker
     coefficient Kf (V^2, S(f) = Sw + Kf/f) from the density at 10 Hz and the thermal floor;

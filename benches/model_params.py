@@ -39,6 +39,10 @@ bench to print. How each figure becomes a parameter:
                       I_tail/2, so the differential rate is I_tail/C (architecture section 5);
                       the load is the plan's estimate
   ota2_gain, ota2_swing  ota2_swing's gain at zero output and its table against the swing
+  v1_clip, v2_clip    clamp_load's levels where each integrator's output clamp holds its
+                      OTA (the lower direction). The circuit's clamps sit on the outputs,
+                      the model's limit the state (as a clamp across Ci would): near the
+                      clamp the model is the simpler of the two
 Not from a block run (Params' defaults, estimates stated there): Cp1, Cp2, Ci2, int2's
 settling, and the slew's load.
 """
@@ -176,6 +180,13 @@ def from_blocks(figs, temp_c):
         kw["ota2_gain"] = 10 ** (g0 / 20)
         kw["ota2_swing"] = tuple((v, 10 ** ((g - g0) / 20)) for v, g in zip(vod, gdb))
         src["ota2_gain"] = src["ota2_swing"] = "ota2_swing"
+    if "clamp_load" in figs:
+        for name, key in (("v1_clip", "v1"), ("v2_clip", "v2")):
+            v = _finite(figs["clamp_load"][key], key)
+            if not 0.5 < v < 3.0:
+                raise ParamError(f"{name} = {v} V: a clamp level between 0.5 and 3 V")
+            kw[name] = v
+            src[name] = "clamp_load"
     if "ota1_noise" in figs:
         kw["ota1_sw"] = _finite(figs["ota1_noise"]["sw"], "sw")
         kw["ota1_kf"] = _finite(figs["ota1_noise"]["kf"], "kf")

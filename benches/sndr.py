@@ -6,7 +6,8 @@ netlist): int1_coef (a1), int2_coef (a2, b2, c2), ota1_offset (OTA1's offset and
 (Cs1 + Ctrim)/Cs1), trim_weights (bit weights, Cs1), comp (offset, hysteresis), ota1_swing
 (OTA1's gain against its output), ota1_ac (OTA1's unity-gain frequency: int1's time constant
 and the noise bandwidth of its sampled white noise; its IB1: int1's slew), ota2_swing (OTA2's
-gain against its output), ota1_noise (OTA1's noise density, an estimate from .noise); how
+gain against its output), clamp_load (the clamps' levels: the model's integrators clip
+there), ota1_noise (OTA1's noise density, an estimate from .noise); how
 each becomes a parameter is in benches/model_params.py (and which stay the plan's
 estimates). Then the model (model/modulator.py) at trim code 32:
   sndr_db        a coherent sine at -6 dBFS (model/sndr.py: 2^16 cycles after 1024, Hann
@@ -39,7 +40,7 @@ from model.sndr import (sine, over_seeds, dr_over_seeds, sweep, sweep_lines,  # 
                         N_FFT, K_SIG)
 
 BLOCKS = ("int1_coef", "int2_coef", "ota1_offset", "trim_weights", "comp", "ota1_ac",
-          "ota1_swing", "ota2_swing", "ota1_noise")
+          "ota1_swing", "ota2_swing", "clamp_load", "ota1_noise")
 N_SEEDS = 8        # noise seeds seed .. seed + 7 (fixed): the rows read their mean
 
 

@@ -55,6 +55,14 @@ XINT1 UP UN VREF VCM TH TL P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB PU
 XINT2 V1P V1N UP UN VREF VCM P1 P1B P1D P1DB P2 P2B P2D P2DB A AB B BB RST RSTB PU
 + IB2 V2P V2N AVDD AVSS int2
 
+* ---- output clamps on both integrators (design review R19; ip/clamp.sp) ----
+* Across each integrator's outputs at this level (int1 is drawn and checked as drawn): they
+* hold an overload's outputs near +-1.5 V differential (where each takes its OTA's whole
+* output current) instead of at the rails, and stay far under the OTAs' output conductance
+* at the held swing (benches/clamp_load.sp). Each takes its bias from its OTA's IB line.
+XCL1 V1P V1N IB1 AVDD AVSS clamp
+XCL2 V2P V2N IB2 AVDD AVSS clamp
+
 * ---- comparator, SR latch and reference switch drivers ----
 XCMP V2P V2N P2 P2D Y YB A AB B BB AVDD AVSS comp
 

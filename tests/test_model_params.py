@@ -26,6 +26,7 @@ def blocks(**over):
         "ota1_ac": {"gain_db": 87.1, "ugf": 40e6, "ib": 2.5e-6},
         "ota2_swing": {"vod": [-1.5, -1.1, 0.0, 1.1, 1.5], "gain_db": [50.0, 62.0, 66.0, 60.0, 48.0]},
         "ota1_noise": {"sw": 2.0e-16, "kf": 4.0e-12},
+        "clamp_load": {"v1": 1.541, "v2": 1.443},
     }
     f.update(over)
     return f
@@ -86,6 +87,8 @@ def test_partial_blocks_keep_defaults():
     {"ota1_ac": {"gain_db": 87.0, "ugf": -1.0}},
     {"ota1_ac": {"gain_db": 87.0, "ugf": 40e6, "ib": 0.0}},
     {"int1_coef": {"a1": 0.5, "jump": 1.2}},
+    {"clamp_load": {"v1": 0.0, "v2": 1.4}},
+    {"clamp_load": {"v1": 1.5, "v2": float("nan")}},
     {"int1_coef": {"a1": 0.5, "jump": -0.1}},
     {"ota2_swing": {"vod": [-1.1, 0.5, 1.1], "gain_db": [60.0, 66.0, 60.0]}},
 ])
@@ -104,6 +107,7 @@ def test_corner_parameters_from_their_blocks():
     OTA2's gain table come from the corner's own block runs."""
     p, src = from_blocks(blocks(), 105.0)
     assert p.int1_jump == 0.41 and src["int1_jump"] == "int1_coef"
+    assert (p.v1_clip, p.v2_clip) == (1.541, 1.443) and src["v2_clip"] == "clamp_load"
     # tail 11 x 2.5 uA into 1.85 pF a side: 14.9 V/us differential (a factor 2 slip fails)
     assert p.int1_slew == pytest.approx(27.5e-6 / 1.85e-12, rel=1e-9)
     assert 20 * math.log10(p.ota2_gain) == pytest.approx(66.0)

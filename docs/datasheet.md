@@ -97,6 +97,27 @@ modes, failures 0; plain residues -0.60..+0.45 / -0.70..+0.45 / -0.75..+0.45 mV 
 end with FAIL; an overload of +1.4 V then +0.3 V: OVL high, the loop converting again),
 scratch runs of 2026-12-24.
 
+## Input range and overload
+
+- Stable input range: +-1.1 V differential (92 % of full scale), from whole-modulator runs at
+  tt (`benches/stable_range.py`, 90 cycles from reset: read-out error 0.49 / 0.29 mV at
+  +1.1 / -1.1 V, bit density within 1.5 bits of the input's). +-1.15 and +-1.2 V were run for
+  30 cycles only: v2 still on its clamp, no bit change yet (the ideal loop needs about 70
+  cycles from reset at 1.15 V); not stated as converting. Not run at the other corners.
+- Clamps (`ip/clamp.sp`) on both integrators' outputs hold an overdriven OTA near 1.54-1.72 V
+  (int1) and 1.44-1.66 V (int2) differential over the four corners (`clamp_load`), and cost
+  OTA1 at most 4.7 dB of gain at +-1.1 V (74.3 dB at ss_hot, row 60 dB).
+- Recovery: +1.4 V for 8 cycles then +0.3 V: the integrators back within their +0.3 V range
+  (|v1| <= 1.0 V, |v2| <= 0.6 V, held 8 cycles) 5 cycles after the overload at tt and at
+  ss_hot (`overload`, rows at most 8); held for 20 cycles, 11 cycles at tt (scratch run; 27
+  without the clamps): the output clamps bound v2 but not the charge on int2's summing node
+  (`docs/notes/overload-int2-summing-node.md`). Beyond 64 equal bits while converting, the
+  calibration logic resets both integrators and raises OVL.
+- Not met: a switch junction forward-biased by 446-470 mV (row 300 mV) on Cff's bottom plate
+  in the first cycle after every RSTI (the reset shorts the integrating capacitors, so the
+  summing nodes start at the outputs' level): `docs/notes/reset-release-junction.md`, open in
+  `signoff/pending`.
+
 ## Characteristics
 
 Specification rows (binding):
