@@ -32,17 +32,23 @@ architecture plan; the faults found in its review and how each is shown: `docs/r
 
 ## Results
 
-Figures from CI's whole `.ci/run` on a clean clone of commit 108568d, 2026-12-24, 8 cores:
-exit 0 in 39.9 minutes; SIGNOFF PASS for `signoff/anchorzero.toml` (spec 42 of 42 items, its
-three planted faults caught) and for `signoff/int1.toml`; over the 30-minute budget (see
-`docs/notes/ci-time.md`; `ci-time` in `signoff/pending`). At the four locked corners: tt
-(AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C), ss_cold (3.0 V, 1.08 V, -40 C), ff_cold (3.6 V, 1.32 V, -40 C). Source:
-"extracted" where the figure rests on the drawn first integrator's leaves (ota1, cmfb,
-int1_sc, from their extracted netlists, capacitance only), "schematic" for the blocks with no
-layout (a whole-modulator bench has both), "model" for the behavioural model with its
-parameters from block runs at the same corner and seed, "logic" for the calibration FSM.
-Figures that are not rows were read from the run folders. Noise figures are estimates from
-.noise. The datasheet (`docs/datasheet.md`) gives each row's worst corner and margin.
+Figures from CI's whole `.ci/run` on a clean clone of commit 88b7060, 2026-12-24, 8 cores:
+exit 0 in 47.8 minutes; SIGNOFF OPEN for `signoff/anchorzero.toml` (spec 50 of 51 items: the
+project row `overload_junction` is missed and stands in `signoff/pending`; its three planted
+faults caught) and SIGNOFF PASS for `signoff/int1.toml`. Only SIGNOFF PASS is signed off. Over
+the CI budget (see `docs/notes/ci-time.md`; `ci-time` in `signoff/pending`). Rows that this run
+changed or added (tt / ss_hot / ss_cold / ff_cold): offset after trim 0.489 / 0.514 / 0.600 /
+0.640 mV (plain count; the fine decision mode, project row at most 0.45 mV: 0.413 / 0.384 /
+0.403 / 0.381 mV; no draw ended with FAIL); SNDR at -6 dBFS 91.04 / 90.06 / 92.23 / 91.88 dB
+and dynamic range 96.85 / 96.06 / 97.88 / 97.65 dB (each the mean of 8 noise seeds); model
+agreement 0.95 / 0.89 / 0.95 / 1.00 %; conversion of +0.3 V 0.310 / 0.273 / 0.336 / 0.359 mV,
+of -0.96 V 0.123 mV (tt) and 0.128 mV (ss_hot, project row); AVDD current 93.6 uA (with the
+clamps); start-up 7.11 / 7.01 / 6.97 / 7.24 us; OTA1's gain at +-1.1 V with the clamp 83.4 /
+74.3 / 85.1 / 84.2 dB; overload recovery 5 cycles at tt and ss_hot (at most 8); switch junction
+forward bias 470 / 446 mV at tt / ss_hot against 300 mV (missed: `docs/notes/reset-release-junction.md`);
+RDY at 2.921-2.924 V with VREF 1.236 V and at 2.752-2.755 V with 1.164 V; FSM flow setup slack
+9.69 / 9.88 ns, hold 0.279 / 0.117 ns. The table below is CI's run of 108568d, before this
+issue's changes; for the rows named above, the figures above replace it.
 
 | row (specification or project) | limit | tt | ss_hot / ss_cold / ff_cold | source |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The architecture plan was reviewed before any circuit existed (the "Design review of the
 architecture plan", findings R1-R6), and a second reading of the plan and the specification
-added case C1 (below). Findings R7-R14 come from the review of the landed circuit. Each
+added case C1 (below). Findings R7-R14 come from the review of the landed circuit, R15-R22 from the review of the built specification. Each
 finding has a test or a run in this project that shows it cannot come back; this table names
 it and gives its result with the run that made it. "tt" is the typical corner (AVDD 3.3 V,
 DVDD 1.2 V, 27 C); corners are listed tt / ss_hot / ss_cold / ff_cold. The drawn leaves of the
@@ -25,6 +25,14 @@ netlists (capacitance only); every other block from its schematic.
 | R12 (landed circuit): the OTA and stability benches biased from an ideal 2.5 uA | `ota1_ac`, `int1_ac`, `int2_ac`, `ota1_noise`, `ota1_swing`, `trim` and `int1_coef` take IB from the bias block (2.50 / 2.61 / 1.86 / 2.54 uA) | int1 margin 79.6 / 80.5 / 79.6 / 78.4 deg, CMFB 93.3 / 93.2 / 93.0 / 93.5 deg; int2 83.6 / 84.4 / 83.8 / 82.7 deg, CMFB 86.6 / 86.7 / 86.5 / 86.4 deg | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
 | R13 (landed circuit): the comparator's rows failed under mismatch | `comp` bisects the thresholds after each full-scale decision: offset and hysteresis, 4 mismatch draws at every corner (rows `comp_offset`, `comp_hysteresis`, `comp_errors_mismatch`) | offset -16.2 to +15.1 mV over the 16 draws (within +-50 mV), hysteresis within +-0.016 mV (the bisection's resolution), no wrong decision | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
 | R14 (landed circuit): int1's swing near full scale | `mod_fs` and `mod_dc` print v1's held, differential and common-mode peaks apart; `ota1_swing` prints OTA1's gain at +-1.1 V differential (row `ota1_gain_at_swing`) | at -0.96 V, tt: held 1072 mV, 1459 mV differential and 34 mV common mode over all time points; gain at +-1.1 V 83.7 / 79.0 / 85.1 / 84.3 dB, so a1 stays 1/2; at +0.3 V the held peak is 907 mV on the extracted int1 against 608 mV on the schematic (not investigated) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
+| R15 (built specification): the plain count decides bits wrongly within about 0.5 mV of the threshold | `rtl/cal_fsm.sv`'s fine decision mode (pin fine: S2, the window's sum of running sums, against FINE_T = half a 0.8 mV LSB); `fsm_bench` in both modes over -20..+20 mV in 0.05 mV steps at LSB 0.7 / 0.8 / 0.9 mV; `cal` runs both modes on each of 20 draws at every corner (project row `offset_after_trim_fine`, at most 0.45 mV) | fsm_bench: fine residues -0.30..+0.40 / -0.40..+0.40 / -0.50..+0.40 mV (plain -0.60..+0.45 / -0.70..+0.45 / -0.75..+0.45), failures 0 of 4,908 cases; the estimate's error on the model +-2.4 uV (noise off), -15..+20 uV (noise on); cal: fine worst 0.413 / 0.384 / 0.403 / 0.381 mV (plain 0.489 / 0.514 / 0.600 / 0.640 mV; stretch 0.5 still missed by 7 of 80 plain draws), 0 FAIL draws | scratch `signoff sim` and fsm_bench runs, 2026-12-24; CI's run: the whole `.ci/run` on a clean clone of 88b7060, 2026-12-24 (exit 0) |
+| R16 (built specification): near full scale, the slow corners and the second integrator unmeasured | `mod_fs` at ss_hot (project row `conversion_near_fs_ss_hot`, 3 mV); `ota2_swing` (OTA2's gain against its output, the model's table); the stable input range from whole-modulator runs (`make stable-range`) | mod_fs at ss_hot 0.127 mV; OTA2 78.4 / 75.2 / 54.8 dB at 0 / 1.1 / 1.5 V (tt), 78.8 / 71.2 / 46.2 dB (ss_hot); stable range: +-1.1 V converts at tt over 90 cycles (read-out error 0.49 / 0.29 mV, `make stable-range`, 50 CPU-minutes); +-1.15 and +-1.2 V run 30 cycles only, not settled (open: stable-range-1v2) | scratch `signoff sim` runs, 2026-12-24; CI's run: the whole `.ci/run` on a clean clone of 88b7060, 2026-12-24 (exit 0) |
+| R17 (built specification): some model parameters were not the corner's | `sndr` runs `ota1_ac` (int1's time constant and OTA1's noise bandwidth from f_u; IB1 gives the slew from the tail) and `ota2_swing`; `int1_coef` prints the extracted int1's wrong-way jump; Ci1 follows Cs1 in every bench (`benches/model_params.py`); the noise rows are the mean of 8 fixed seeds with their spread printed; every bench log lists each parameter with its source, 'plan' where none (`describe`) | tt: tau 15.1 ns (23 ns plan), noise bandwidth 16.6 MHz (18.1), jump 0.390 (0.58), slew 14.9 V/us, OTA2 8,279 V/V (1,000 assumed); SNDR at -6 dBFS 91.04 / 90.06 / 92.23 / 91.88 dB (means of 8 seeds; 89.85-91.86 at tt), DR 96.85 / 96.06 / 97.88 / 97.65 dB; still the plan's: Cp1, Cp2, Ci2, int2's settling, the slew's load (`signoff/pending`: model-plan-params) | scratch `signoff sim sndr --corner tt`, 2026-12-24; CI's run: the whole `.ci/run` on a clean clone of 88b7060, 2026-12-24 (exit 0) |
+| R18 (built specification): OTA1's offset-setting devices not matched in the layout | on main, not built: `layout/int1.py` still draws the sinks and folded sources at opposite ends of their rows (open in `signoff/pending`: layout-r18). Drawn on the branch `r18-layout` (commit 05695f9), not landed: sinks `D A B X B A D` (X the VBCM diode) and sources `D A B B A D` in common centroid with one-finger dummies, guard rings round every row and the input pair, the block 56,594 um^2 | on that branch: `signoff run signoff/int1.toml` SIGNOFF PASS (DRC 0, LVS matched, a1 0.49907 / 0.49921 / 0.49942 / 0.49929); extracted rows ota1_dc_gain 87.10 / 87.42 / 87.15 / 86.71 dB, int1 phase margin 79.31 / 80.20 / 79.25 / 78.05 deg, settling 213.8 / 253.4 / 267.8 / 172.9 ns; OTA1's offset mean -/+ 3 sigma -2.28/+1.88 .. -2.12/+1.74 mV once ota1_offset and ota1_swing run with KLU (with Sparse 4 of 80 operating points failed) | scratch `signoff sim` and `signoff run` runs on that branch's tree, 2026-12-24; no whole `.ci/run` of it |
+| R19 (built specification): an overload drove the integrators to the rails | `ip/clamp.sp` on both integrators' outputs; project row `ota1_gain_at_swing_clamped`; `overload` (whole modulator, +1.4 V for 8 cycles then +0.3 V, tt and ss_hot: rows `overload_recovery`, `overload_junction`); the calibration logic's overload guard (64 equal bits while converting: RSTI and OVL) in `fsm_bench` on the clamped model; the model's clamps (`Params.v1_clip`, `v2_clip`, tests) | clamp levels 1.54-1.72 V (int1), 1.44-1.66 V (int2) over the corners; OTA1 with the clamp 83.4 / 74.3 / 85.1 / 84.2 dB at +-1.1 V; recovery 5 cycles at tt and ss_hot (8 allowed; 11 cycles at tt after 20 cycles of +1.4 V, 27 without clamps); longest run 13 (the guard acts at 64; the model's longest at +-1.1 V DC was 40); junction forward bias 470.0 / 445.7 mV at tt / ss_hot against 300 mV: NOT met, from every RSTI's release, not the overload (`docs/notes/reset-release-junction.md`, open in `signoff/pending`); the output clamps leave int2's summing-node charge (`docs/notes/overload-int2-summing-node.md`, open: int2-state-clamp) | scratch `signoff sim` runs, 2026-12-24; CI's run: the whole `.ci/run` on a clean clone of 88b7060, 2026-12-24 (exit 0) |
+| R20 (built specification): the calibration's results at its limits not told apart | `rtl/cal_fsm.sv`: FAIL (the search ending at code 0 or 63 with a further window there still beyond half an LSB outward, or a fourth guard trip in a row), DONE low within 3 cycles of RDY falling after a search and a new search when it returns; `fsm_bench` cases at +-26, +-30, +-80 mV and RDY lost after DONE; `cal` counts draws ending with FAIL (row `cal_fail_draws`, 0) | every case passes: +-26 and +-30 mV end with DONE = 1, FAIL = 1 at code 0 / 63, +-80 mV with FAIL after the fourth guard trip; RDY lost after DONE takes DONE low and the new search ends with a good code; cal: 0 FAIL draws at tt and ss_cold; planted fault fsm_tie_as_overshoot still caught (1,800 failures) | fsm_bench and `signoff sim cal` scratch runs, 2026-12-24; CI's run: the whole `.ci/run` on a clean clone of 88b7060, 2026-12-24 (exit 0) |
+| R21 (built specification): the reference's range, and two weak spots in the project's tools | the datasheet's VREF range 1.2 V +-3 %; `bias_startup` cases 4 and 5 (rows `rdy_at_vref_max`, at most 2.97 V at VREF 1.236 V and AVDD to 3.0 V; `rdy_supply_level_vref_min`, at least 2.7 V at 1.164 V); `meas.check_end` in mod_post, startup_post, trim_post, coef_post and model_replay (a waveform ending before the deck's stop fails), with tests that hold each post script's length equal to its deck's (`tests/test_netlists.py`) and a cut record refused (`meas/tests`); `layout/int1.py` on a wrong PDK_ROOT (`tests/test_layout_script.py`) | RDY rises at 2.922-2.924 V with VREF 1.236 V and at 2.752-2.755 V with 1.164 V at the four corners; mod_post refuses a record cut after 21 of 26 cycles; the layout script's kit error not on main (open: layout-pdk-error; built on the branch r18-layout with tests/test_layout_script.py) | scratch `signoff sim bias_startup`, 2026-12-24; CI's run: the whole `.ci/run` on a clean clone of 88b7060, 2026-12-24 (exit 0) |
+| R22 (built specification): the sign-off did not fit a two-core machine | the whole `.ci/run` under `taskset -c 0,1` on a clean clone, and on 8 cores; `docs/notes/ci-time.md` (attempts 5-8: startup 24 us, mod_dc and mod_fs 26 cycles, cff_dac_uncrossed aimed at int2_coef's model figure; reltol 1e-3 stopped) | 8 cores: 47.8 minutes, exit 0, spec stage 2464 s (336 CPU-minutes of run folders), faults 296 s (21; cff_dac_uncrossed now 10 on int2_coef against 22 on sndr); two cores (`taskset -c 0,1`, c136310, other work on the machine): 139.9 minutes, exit 1 (a unit check fixed in 88b7060). NOT met against 180 CPU-minutes and 30 minutes: open as ci-time in `signoff/pending` | the whole `.ci/run` on clean clones of 88b7060 and c136310, 2026-12-24 |
 | C1: RDY while AVDD is still low | `bias_startup` case 2 (AVDD 0 to 3.3 V in 20 ms): AVDD when RDY rises; case 3: RDY with VREF absent | RDY rises at 2.84 V at every corner, stays low without VREF; rows `rdy_supply_level` and `rdy_needs_vref` met; `fsm_bench`: with RDY late, or falling mid-search, the search restarts and DONE rises 24,654 cycles after RDY is back, with the residue within the row (108568d) | CI's whole run on a clean clone of 2971794, 2026-12-24 (the same figures in those of ba6a020 and 108568d) |
 
 ## Notes on the table

@@ -68,3 +68,30 @@ machine with other work on it, CPU seconds):
 Added by the same issue's parts (estimates from the runs above): the overload bench at tt
 and ss_hot, mod_fs at ss_hot (about 9 CPU-minutes), ota1_ac and ota2_swing in each sndr run
 (about 1.2 minutes a corner), the calibration in both decision modes.
+
+Whole `.ci/run` under `taskset -c 0,1` (two cores) on a clean clone of c136310 (attempts 5-7
+in, the overload bench and the logic's new modes not yet), 2026-12-24, with other work on the
+remaining six cores (machine load 7-8 on 8 cores; not a clean measure): 139.9 minutes,
+exit 1 (signoff's unit check on int2_loop_model_dc's 2.5e-5 mV, fixed in 88b7060 with
+as_printed; the planted fault cff_dac_uncrossed then had no passing row to fail). Spec stage
+7240 s, faults 944 s; the run folders' times (each run's end less its start) sum to 291
+minutes in the spec stage (model_replay 45, trim 41, sndr 39, mod_dc 31, startup 27, cal 27,
+mod_fs 15, int2_coef 10, int1_step 10, int1_ac 10, the rest 36) and about 46 in the faults'
+(cff_dac_uncrossed 22, cff_input_uncrossed 19, fsm_tie_as_overshoot 5): against 180
+CPU-minutes and 120 minutes on two cores, not met. Two workers shared two cores with the
+other work, so these times run above CPU time.
+
+Whole `.ci/run` on 8 cores on a clean clone of 88b7060 (every part of this issue on main but
+the layout of R18), 2026-12-24, the machine otherwise idle after its first two minutes:
+47.8 minutes, exit 0; SIGNOFF OPEN for signoff/anchorzero.toml (spec 50 of 51, the one miss
+overload_junction on the pending list; its three planted faults caught) and SIGNOFF PASS for
+signoff/int1.toml. Spec stage 2464 s, faults 296 s. Run folders: 336 minutes in the spec stage
+(sndr 49 with its 8 noise seeds and 10 block runs, model_replay 47, trim 44, mod_dc 36, cal 29
+in both decision modes, startup 28, overload 17, mod_fs 16 at tt and ss_hot, int1_step 12,
+int1_ac 11, int2_coef 11, the rest 36) and 21 in the faults' (cff_dac_uncrossed 10 on
+int2_coef, where it cost 22 on sndr before; cff_input_uncrossed 9; fsm_tie_as_overshoot 2).
+About 360 CPU-minutes against 180, and 48 minutes against 30: NOT met. The cuts of attempts
+5-7 (about 25 CPU-minutes) are outweighed by what the review's other findings added (the
+overload bench, mod_fs at ss_hot, sndr's extra block runs and seeds, both calibration modes).
+What would meet it is not a shorter record but fewer whole-modulator corner runs per row,
+which the locked rows fix; ci-time stays open in signoff/pending with these figures.
