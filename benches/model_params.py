@@ -76,6 +76,18 @@ def _finite(x, what):
     return float(x)
 
 
+def _swing_table(f, what):
+    """(DC gain V/V, ((swing V, gain / DC gain), ...)) from a swing bench's figures: the
+    point nearest zero output (within 50 mV) is the DC gain."""
+    vod = [_finite(v, "swing") for v in f["vod"]]
+    gdb = [_finite(g, "gain") for g in f["gain_db"]]
+    k0 = min(range(len(vod)), key=lambda i: abs(vod[i]))
+    if abs(vod[k0]) > 0.05:
+        raise ParamError(f"{what} has no point near zero output ({vod})")
+    g0 = gdb[k0]
+    return 10 ** (g0 / 20), tuple((v, 10 ** ((g - g0) / 20)) for v, g in zip(vod, gdb))
+
+
 def from_blocks(figs, temp_c):
     """(Params, sources): the parameters, and for each parameter set here the block it came
     from."""
@@ -139,15 +151,7 @@ def from_blocks(figs, temp_c):
         kw["comp_hyst"] = _finite(figs["comp"]["hyst"], "comp hysteresis")
         src["comp_vos"] = src["comp_hyst"] = "comp"
     if "ota1_swing" in figs:
-        f = figs["ota1_swing"]
-        vod = [_finite(v, "swing") for v in f["vod"]]
-        gdb = [_finite(g, "gain") for g in f["gain_db"]]
-        k0 = min(range(len(vod)), key=lambda i: abs(vod[i]))
-        if abs(vod[k0]) > 0.05:
-            raise ParamError(f"ota1_swing has no point near zero output ({vod})")
-        g0 = gdb[k0]
-        kw["ota1_gain"] = 10 ** (g0 / 20)
-        kw["ota1_swing"] = tuple((v, 10 ** ((g - g0) / 20)) for v, g in zip(vod, gdb))
+        kw["ota1_gain"], kw["ota1_swing"] = _swing_table(figs["ota1_swing"], "ota1_swing")
         src["ota1_gain"] = src["ota1_swing"] = "ota1_swing"
     elif "ota1_ac" in figs:
         kw["ota1_gain"] = 10 ** (_finite(figs["ota1_ac"]["gain_db"], "gain") / 20)
@@ -170,15 +174,7 @@ def from_blocks(figs, temp_c):
         kw["int1_slew"] = TAIL_RATIO * ib / SLEW_LOAD
         src["int1_slew"] = "ota1_ac ib (tail over the plan's load, estimate)"
     if "ota2_swing" in figs:
-        f = figs["ota2_swing"]
-        vod = [_finite(v, "swing") for v in f["vod"]]
-        gdb = [_finite(g, "gain") for g in f["gain_db"]]
-        k0 = min(range(len(vod)), key=lambda i: abs(vod[i]))
-        if abs(vod[k0]) > 0.05:
-            raise ParamError(f"ota2_swing has no point near zero output ({vod})")
-        g0 = gdb[k0]
-        kw["ota2_gain"] = 10 ** (g0 / 20)
-        kw["ota2_swing"] = tuple((v, 10 ** ((g - g0) / 20)) for v, g in zip(vod, gdb))
+        kw["ota2_gain"], kw["ota2_swing"] = _swing_table(figs["ota2_swing"], "ota2_swing")
         src["ota2_gain"] = src["ota2_swing"] = "ota2_swing"
     if "clamp_load" in figs:
         for name, key in (("v1_clip", "v1"), ("v2_clip", "v2")):
