@@ -4,7 +4,9 @@
 #   make signoff  the whole sign-off (signoff run), minutes
 #   make sim BENCH=trim CORNER=tt   one bench at one corner while designing
 #   make layout   int1's layout (layout/int1.py): build/layout/{cmfb,ota1,int1_sc,int1}.gds and
-#                 docs/int1_layout.png; the configurations read the GDS, so the sign-off needs it
+#                 docs/int1_layout.png; the configurations read the GDS, so the sign-off needs it.
+#                 Then rules M2.e-M5.e on the four cells (layout/metal_wide_space.py), which the
+#                 kit's deck as signoff runs it does not report; a violation fails the target
 #   make crossings  each block's shortest bench at the four crossings of crossings/crossings.toml
 #                   (outside CI; results in docs/crossings.md)
 #   make fsm-bench  the calibration FSM's cocotb bench around the model: its sweep on Verilator, its
@@ -32,9 +34,10 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-layout:
+layout: $(VENV)/.done
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+	$(PY) layout/metal_wide_space.py build/layout/{cmfb,ota1,int1_sc,int1}.gds
 
 main: $(VENV)/.done layout
 	$(ACT) && signoff sim $(CONFIG) mod_dc --corner tt

@@ -92,6 +92,11 @@ XINT2 v1p v1n up un vref vcm p1 p1b p1d p1db p2 p2b p2d p2db a ab b bb lo hi pu
 .save v(v1p) v(v1n) v(vref)
 .control
 set num_threads=1
+* the operating point: ngspice's transient op alone, its step held to 10 ns (its default 100 ns).
+* Newton, gmin stepping and source stepping failed at all four corners (their run logs); with
+* the default step the transient op itself stopped at ff_cold ('timestep too small'), as a
+* transient does where the kit's PSP devices take long steps (kit-notes, "Why ngspice stops")
+optran 0 0 0 10n 10u 0
 run
 * v1 in the P1 phase after cycles 1, 2 and 3 (the OTA only holds there): 0.80-0.95 of the
 * cycle (tck = 976.5625 ns)

@@ -446,13 +446,17 @@ def cap_array(b, X0, Y0):
     # AVSS shields on Metal5: a strip in every gap between rows (and below and above the block),
     # and a plate at each end of the rows, 0.25 um from the end units as the next unit would be,
     # merged with the dummies' plates above and below the block; they keep the top plates of the
-    # next rows and the spines off the Metal4 lines and the plates' edges
+    # next rows and the spines off the Metal4 lines and the plates' edges. A strip is 0.34 um
+    # wide, so that it stays 0.245 um from the plates on either side of the 0.83 um gap: M5.e
+    # asks 0.24 um beside a line wider than 0.39 um (the 3.17 um plates) over a run of 1 um.
     xs0, xs1 = xb + TRIM_X0 - 0.6 - 0.25, xb + TRIM_X0 + 7 * P_TRX + CU_TRIM + 0.6 + 0.25
+    W_SHIELD = 0.34
+    assert (P_TRY - CU_TRIM - 1.2 - W_SHIELD) / 2 >= 0.24 and W_SHIELD >= 0.2  # M5.e, M5.a
     for k in range(len(TRIM_ROWS) + 1):
         yg = yb + 0.9 + k * P_TRY - 0.6 - (P_TRY - CU_TRIM - 1.2) / 2
         # the first and the last merge with the dummies' plates below and above the block
-        bottom = yb - 2.5 if k == 0 else yg - 0.2
-        top = yb + 4 * P_BIG - 0.3 if k == len(TRIM_ROWS) else yg + 0.2
+        bottom = yb - 2.5 if k == 0 else yg - W_SHIELD / 2
+        top = yb + 4 * P_BIG - 0.3 if k == len(TRIM_ROWS) else yg + W_SHIELD / 2
         box(c, 'M5', xs0, bottom, xs1, top)
     for x0, x1 in ((xb - CU_BIG_GAP + 0.6 + 0.6, xs0), (xs1, xb + 2 * P_BIG - 0.6 - 0.6)):  # M5.f: 0.6 um from Cs1/Ci1's plates
         box(c, 'M5', x0, yb - 2.5, x1, yb + 4 * P_BIG - 0.3)

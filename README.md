@@ -6,7 +6,8 @@ sg13_hv MOS, cap_cmim and rhigh/rppd on AVDD 3.0-3.6 V, the level-shifters' logi
 1.08-1.32 V, -40 to 105 C. It runs at 1.024 MHz with an OSR of 256 (2 kHz band), full scale
 +-1.2 V differential against a 1.2 V reference, and trims its own input offset at power-up
 with a 6-bit capacitor trim DAC, searched by its calibration logic (`rtl/cal_fsm.sv`). The
-first integrator is drawn (`layout/int1.py`) and passes DRC and LVS. The datasheet is
+first integrator is drawn (`layout/int1.py`) and passes DRC (with rules M2.e-M5.e checked by
+the project's own `layout/metal_wide_space.py`) and LVS. The datasheet is
 `docs/datasheet.md`.
 
 Every block is a hand-written transistor subcircuit in `ip/`; nothing ideal stands inside or
@@ -124,7 +125,8 @@ signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pendin
 
 Both set up a virtual environment in `build/venv` from `requirements.txt` first. Further
 targets: `make layout` (the drawn first integrator's GDS in `build/layout/`, which the
-configurations read; KLayout with the kit's PCells), `make sim BENCH=trim CORNER=ss_cold` (one
+configurations read; KLayout with the kit's PCells; then rules M2.e-M5.e on the four cells,
+where a violation fails the target), `make sim BENCH=trim CORNER=ss_cold` (one
 bench at one corner), `make signoff` (the whole sign-off of both configurations, about 30
 minutes on 8 cores), `make crossings` (outside CI), `make fsm-bench` and `make fsm-flow` (the
 calibration logic's bench and flow alone), `make plots` (the datasheet's plots from the run
@@ -141,7 +143,7 @@ with Yosys, OpenROAD, OpenSTA and KLayout. CI (`.ci/run`) installs what it uses,
 | `ip/` | one block a file, hand-written SPICE subcircuits with the reason for each size |
 | `benches/` | plain ngspice decks, and the post scripts that turn a deck's waveform file into figures |
 | `meas/` | measurement code (waveforms, bit density, sinc2 estimate, incremental read-out, SNDR, offset and trim figures, settling), with its tests in `meas/tests/` |
-| `layout/` | `int1.py`: the first integrator drawn with klayout.db and the kit's PCells (ota1, cmfb, int1_sc and int1) |
+| `layout/` | `int1.py`: the first integrator drawn with klayout.db and the kit's PCells (ota1, cmfb, int1_sc and int1); `metal_wide_space.py`: rules M2.e-M5.e on the drawn cells, which the kit's deck as `signoff run` runs it does not report (tests in `tests/test_metal_wide_space.py`) |
 | `crossings/` | `crossings.toml`: the project's configuration with the four crossing corners, outside CI |
 | `model/` | `modulator.py`: the behavioural model (numpy and numba: finite gain, settling and slew, kT/C, OTA1's noise, offsets, comparator, trim weights), `sndr.py` (its SNDR and dynamic range), `ideal_loop.py` (the loop's equations without errors, the known answer of the read-out's tests) |
 | `rtl/` | `cal_fsm.sv`: the calibration logic (synthesisable SystemVerilog) |
