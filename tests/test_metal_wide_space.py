@@ -1,6 +1,8 @@
 """layout/metal_wide_space.py (rules M2.e-M5.e) on small drawn cases with known answers."""
 
+import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -101,3 +103,23 @@ def test_unreadable_inputs_fail(tmp_path):
     assert run(garbled).returncode == 2
     with pytest.raises(ValueError):
         mws.check(str(tmp_path / "missing.gds"), "good")
+
+
+def test_planted_shield_off_centre_is_found(tmp_path):
+    # tests/faults/trim_shield_off_centre.patch on a copy of layout/: the trim block's shields
+    # 0.215 um below the plates of each row above them, 16 rows of 8 plates
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    (copy / "build" / "layout").mkdir(parents=True)
+    (copy / "docs").mkdir()
+    patch = ROOT / "tests" / "faults" / "trim_shield_off_centre.patch"
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    drawn = subprocess.run(["klayout", "-zz", "-r", "layout/int1.py"], cwd=copy, capture_output=True, text=True,
+                           env=dict(os.environ, KLAYOUT_PATH=kit))
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    out = run(copy / "build" / "layout" / "int1_sc.gds", copy / "build" / "layout" / "int1.gds")
+    assert out.returncode == 1
+    assert "int1_sc M5.e: 128 at" in out.stdout and "int1 M5.e: 128 at" in out.stdout
+    assert "256 violation(s)" in out.stdout

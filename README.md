@@ -143,7 +143,7 @@ with Yosys, OpenROAD, OpenSTA and KLayout. CI (`.ci/run`) installs what it uses,
 | `ip/` | one block a file, hand-written SPICE subcircuits with the reason for each size |
 | `benches/` | plain ngspice decks, and the post scripts that turn a deck's waveform file into figures |
 | `meas/` | measurement code (waveforms, bit density, sinc2 estimate, incremental read-out, SNDR, offset and trim figures, settling), with its tests in `meas/tests/` |
-| `layout/` | `int1.py`: the first integrator drawn with klayout.db and the kit's PCells (ota1, cmfb, int1_sc and int1); `metal_wide_space.py`: rules M2.e-M5.e on the drawn cells, which the kit's deck as `signoff run` runs it does not report (tests in `tests/test_metal_wide_space.py`) |
+| `layout/` | `int1.py`: the first integrator drawn with klayout.db and the kit's PCells (ota1, cmfb, int1_sc and int1); `metal_wide_space.py`: rules M2.e-M5.e on the drawn cells, which the kit's deck as `signoff run` runs it does not report (tests in `tests/test_metal_wide_space.py`, with the planted layout fault `tests/faults/trim_shield_off_centre.patch`) |
 | `crossings/` | `crossings.toml`: the project's configuration with the four crossing corners, outside CI |
 | `model/` | `modulator.py`: the behavioural model (numpy and numba: finite gain, settling and slew, kT/C, OTA1's noise, offsets, comparator, trim weights), `sndr.py` (its SNDR and dynamic range), `ideal_loop.py` (the loop's equations without errors, the known answer of the read-out's tests) |
 | `rtl/` | `cal_fsm.sv`: the calibration logic (synthesisable SystemVerilog) |
