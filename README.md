@@ -85,10 +85,18 @@ issue's changes; for the rows named above, the figures above replace it.
 | RDY's AVDD level on a 20 ms ramp / RDY with VREF absent (project, C1) | >= 2.7 V / 0 | 2.84 V / 0 | 2.84 V / 0 at every corner | schematic |
 | clock non-overlap / delay / lost per phase (project) | >= 5 / >= 3 / <= 40 ns | 10.1 / 7.3 / 20.2 | 16.4 / 12.2 / 33.4; 10.9 / 7.4 / 21.1; 6.3 / 4.2 / 12.5 | schematic |
 
-The drawn first integrator (`signoff/int1.toml`, kind analog): DRC zero and LVS matched for
-cmfb, ota1, int1_sc and int1; a1 from the extracted int1 0.4989-0.4993 at the four corners
-(row 0.495-0.505); area 75,632 um^2 (a budget of 90,000); its planted layout fault is caught
-by LVS: SIGNOFF PASS in the same run. Layout: `docs/int1_layout.png` (written by `make layout`).
+The drawn first integrator (`signoff/int1.toml`, kind analog), CI's whole `.ci/run` on a clean
+clone of c0e2288, 2026-12-25, 8 cores, 51.8 minutes: DRC zero and LVS matched for cmfb, ota1,
+int1_sc and int1; rules M2.e-M5.e, which the kit's deck as `signoff run` runs it does not
+report, zero in all four cells (`layout/metal_wide_space.py` in `make layout`; `drc-mn-e` in
+`signoff/pending`); a1 from the extracted int1 0.49893 / 0.49911 / 0.49930 / 0.49903 (row
+0.495-0.505); area 75,632 um^2 (a budget of 90,000); its planted layout fault is caught by LVS:
+SIGNOFF PASS. In the same run `signoff/anchorzero.toml` gave SIGNOFF OPEN as in the run of
+88b7060 (spec 50 of 51, `overload_junction` missed and listed; three planted faults caught),
+with worst figures over the corners of offset after trim 0.640 mV (fine mode 0.413 mV), SNDR
+90.27 dB, dynamic range 96.0 dB, trim steps 0.797-0.820 mV, model agreement 1.00 %, conversion
+of +0.3 V 0.359 mV and AVDD current 93.6 uA. Layout: `docs/int1_layout.png` (written by
+`make layout`).
 
 The conversion rows read the DC input incrementally (design review R9): the bitstream's mean
 over a record of 16-22 cycles plus the first integrator's change over the record divided by

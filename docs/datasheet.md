@@ -162,7 +162,8 @@ offset mean -/+ 3 sigma -2.0 to +2.5 mV; OTA1's noise over 10 Hz-2 kHz at the in
 draws 0.771-0.867 mV, monotonic in all 60; int2's coefficients a2 0.1999-0.2000 and b2 0.0999; RDY at 2.84 V of a
 20 ms AVDD ramp and never without VREF; clock non-overlap 6.3 ns or more, delay 4.2 ns or more,
 at most 33.4 ns lost per phase. The drawn first integrator (`signoff/int1.toml`): DRC zero,
-LVS matched, a1 0.4989-0.4993, 75,632 um^2.
+LVS matched, a1 0.4989-0.4993, 75,632 um^2; rules M2.e-M5.e zero (`layout/metal_wide_space.py`,
+CI's run of c0e2288).
 
 ## Plots
 
