@@ -6,8 +6,8 @@ which at least one is wider than 0.39 um, over a parallel run of more than 1.0 u
 The kit's KLayout deck, as `signoff run` runs it, reports none of these: its check is a
 two-layer separation between the metal and the metal's part wider than 0.39 um, shielded, and
 the wide line's own edge, present on both layers, shields every pair. This script runs the
-same derivation unshielded, and counts each pair of facing edges once. It stands in for that
-one rule only (signoff/pending, drc-mn-e).
+same derivation unshielded, and counts each pair of facing edges once. It stands in for these
+four rules only (signoff/pending, drc-mn-e).
 
     python layout/metal_wide_space.py build/layout/int1.gds[:CELL] ...
 
